@@ -1,0 +1,49 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists setup test unit signoff run clean
+all: netlists
+
+# Python packages the benches' scripts and the tests import
+setup:
+	python3 -m pip install --no-cache-dir --quiet -r requirements.txt
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable HOME with .xschem in it
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt line"; rm -f $@; exit 1; }
+
+# Sequencer library for d_cosim
+RTL := rtl/colmox_seq.sv rtl/colmox_seq_cosim.sv
+COSIM := build/cosim/colmox_seq.so
+.PHONY: cosim
+cosim: $(COSIM)
+all: cosim
+
+# vlnggen names its library after a .v source; with .sv sources it writes ".so"
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim/obj
+	cd build/cosim/obj && ngspice vlnggen -- -Wno-fatal $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	@test -f build/cosim/obj/.so || { tail -20 build/cosim/obj/vlnggen.log; exit 1; }
+	mv build/cosim/obj/.so $@
+
+# Unit tests, then every bench at every corner through the project's sign-off
+test: all
+	python3 -m pytest -q tests
+	signoff run signoff/colmox.toml
+
+unit:
+	python3 -m pytest -q tests
+
+# The whole channel at the typical corner: calibrated code, both counts, resistance change
+run: all
+	signoff sim signoff/colmox.toml channel --corner tt
+
+clean:
+	rm -rf build

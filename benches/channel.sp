@@ -1,0 +1,81 @@
+* colmox channel: calibration and two 256-cycle conversions, 10 kOhm baseline, then -10 % gas
+.include ../spice/colmox_idac.spice
+.include ../spice/colmox_integrator.spice
+.include ../spice/colmox_vdac.spice
+.include ../spice/colmox_core.spice
+.include harness.spice
+.include sensor.spice
+
+* 10 kOhm at VDAC code 12 (about 14.4 uA); the gas step adds 1/0.9 - 1 of the baseline conductance
+.param rbase=10e3 gas_share={1/0.9-1} tpd=2u tgas=740u tsecond=750u tstop=1015u
+vrst rst_n 0 pwl(0 {vddd} 0.1u {vddd} 0.11u 0 0.4u 0 0.41u {vddd})
+vpd pd_src 0 pwl(0 {vddd} {tpd} {vddd} {tpd+2n} 0)
+rpd pd_src pd 1k
+vstart start 0 pwl(0 0 {tpd} 0 {tpd+2n} {vddd} {tgas} {vddd} {tgas+2n} 0 {tsecond} 0 {tsecond+2n} {vddd})
+vmode1 mode1 0 0
+vmode0 mode0 0 pwl(0 0 {tgas+5u} 0 {tgas+5u+2n} {vddd})
+vlen len 0 0
+vgas gas 0 pwl(0 0 {tgas} 0 {tgas+5u} {gas_share})
+vvc4 vcode4 0 0
+vvc3 vcode3 0 {vdd}
+vvc2 vcode2 0 {vdd}
+vvc1 vcode1 0 0
+vvc0 vcode0 0 0
+
+* the host writes CAL back as ICODE for the second conversion
+.model hold d_buffer rise_delay=1n fall_delay=1n
+aicode7 d_idac7 d_icode7 hold
+aicode6 d_idac6 d_icode6 hold
+aicode5 d_idac5 d_icode5 hold
+aicode4 d_idac4 d_icode4 hold
+aicode3 d_idac3 d_icode3 hold
+aicode2 d_idac2 d_icode2 hold
+aicode1 d_idac1 d_icode1 hold
+aicode0 d_idac0 d_icode0 hold
+
+.tran 50n {tstop} 0 50n
+.meas tran rbase_ohm param='rbase'
+.meas tran gas param='gas_share'
+.control
+save v(done) v(sns_top) v(sns_bot) v(xcore.xint.int)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
++ v(count9) v(count10) v(count11) v(count12)
++ v(idac0) v(idac1) v(idac2) v(idac3) v(idac4) v(idac5) v(idac6) v(idac7)
+run
+rusage totaltime
+let sim_cycles = floor(tran1.time[length(tran1.time)-1]/1u)
+echo "sim_cycles = $&sim_cycles"
+
+meas tran t_done1 when v(done)=0.9 rise=1
+meas tran t_done2 when v(done)=0.9 rise=2
+let t_read = t_done1 + 2u
+let cal_code = 0
+foreach b 0 1 2 3 4 5 6 7
+  meas tran level find v(idac$b) at=$&t_read
+  let cal_code = cal_code + (level > 0.9) * 2^$b
+end
+let count1 = 0
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12
+  meas tran level find v(count$b) at=$&t_read
+  let count1 = count1 + (level > 0.9) * 2^$b
+end
+let t_read = t_done2 + 2u
+let count2 = 0
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12
+  meas tran level find v(count$b) at=$&t_read
+  let count2 = count2 + (level > 0.9) * 2^$b
+end
+echo "cal_code = $&cal_code"
+echo "count1 = $&count1"
+echo "count2 = $&count2"
+
+* sensor voltage during the first conversion, INT's range over both
+let t_from1 = t_done1 - 256u
+let t_from2 = t_done2 - 256u
+meas tran vsensor1 avg v(sns_top,sns_bot) from=$&t_from1 to=$&t_done1
+meas tran int_min1 min v(xcore.xint.int) from=$&t_from1 to=$&t_done1
+meas tran int_max1 max v(xcore.xint.int) from=$&t_from1 to=$&t_done1
+meas tran int_min2 min v(xcore.xint.int) from=$&t_from2 to=$&t_done2
+meas tran int_max2 max v(xcore.xint.int) from=$&t_from2 to=$&t_done2
+.endc
+.end

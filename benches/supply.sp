@@ -1,0 +1,52 @@
+* colmox supply: analog supply current while converting, less the sensor and IDAC currents
+.include ../spice/colmox_idac.spice
+.include ../spice/colmox_integrator.spice
+.include ../spice/colmox_vdac.spice
+.include ../spice/colmox_core.spice
+.include harness.spice
+.include sensor.spice
+
+* 10 kOhm at VDAC code 12, converting with ICODE 150
+.param rbase=10e3 tpd=2u tstop=70u
+vrst rst_n 0 pwl(0 {vddd} 0.1u {vddd} 0.11u 0 0.4u 0 0.41u {vddd})
+vpd pd_src 0 pwl(0 {vddd} {tpd} {vddd} {tpd+2n} 0)
+rpd pd_src pd 1k
+vstart start 0 pwl(0 0 {tpd} 0 {tpd+2n} {vddd})
+vmode1 mode1 0 0
+vmode0 mode0 0 {vddd}
+vlen len 0 0
+vgas gas 0 0
+vlow low 0 0
+vhigh high 0 {vddd}
+aicode [high low low high low high high low]
++ [d_icode7 d_icode6 d_icode5 d_icode4 d_icode3 d_icode2 d_icode1 d_icode0] to_logic
+vvc4 vcode4 0 0
+vvc3 vcode3 0 {vdd}
+vvc2 vcode2 0 {vdd}
+vvc1 vcode1 0 0
+vvc0 vcode0 0 0
+
+.tran 50n {tstop} 0 50n
+.control
+set cells = ( xseg0 xseg1 xseg2 xseg3 xseg4 xseg5 xseg6 xseg7 xseg8 xseg9 xseg10 xseg11 xseg12 xseg13 xseg14 xbin3 xbin2 xbin1 xbin0 )
+foreach cell $cells
+  save @m.xcore.xidac.$cell.xmdump.msky130_fd_pr__nfet_01v8[id]
+end
+save i(vdda) i(vsense) v(fb_en)
+run
+
+* the IDAC's unused segments draw from VDDA through their dump devices
+let idac_dump = 0
+foreach cell $cells
+  let idac_dump = idac_dump + @m.xcore.xidac.$cell.xmdump.msky130_fd_pr__nfet_01v8[id]
+end
+meas tran t_conv when v(fb_en)=0.9 rise=1
+let t_from = t_conv + 5u
+let t_to = t_from + 40u
+meas tran i_vdda avg i(vdda) from=$&t_from to=$&t_to
+meas tran i_sensor avg i(vsense) from=$&t_from to=$&t_to
+meas tran i_dump avg idac_dump from=$&t_from to=$&t_to
+let iq_ua = (abs(i_vdda) - i_sensor - i_dump) * 1e6
+echo "iq_ua = $&iq_ua"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""colmox readout macro: measurement and model code."""

@@ -1,0 +1,143 @@
+"""Figures that the benches' post scripts compute from what a deck wrote in its run folder."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from colmox import bitstream
+
+FULL_SCALE = 4e-6
+CLOCK_PERIOD = 1e-6
+IDAC_LSB = 100e-9
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def figures(log: Path) -> dict:
+    """Every 'name = number' line of an ngspice log; a later line wins."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def need(found: dict, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PostError(f"the log has no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def analysis_seconds(log: Path) -> float:
+    times = [float(m.group(1)) for line in Path(log).read_text(errors="replace").splitlines()
+             if (m := ANALYSIS_TIME.match(line))]
+    if not times:
+        raise PostError("the log has no total analysis time")
+    return times[-1]
+
+
+def count_figures(run: Path, cycles: int = 256) -> dict:
+    """Ones count of the feedback actually applied, and how far each steering node moves."""
+    (start,) = need(figures(run / "run.log"), "fb_start")
+    time, columns = bitstream.read_wrdata(run / "count.data", ["snk_out", "xp", "xn"])
+
+    # Each decision steers from a CLK fall for one period; read it a quarter period in.
+    levels = bitstream.sample(time, columns["snk_out"], start + CLOCK_PERIOD / 4, CLOCK_PERIOD,
+                              cycles, threshold=0.5)
+    bitstream.write(run / "bits.txt", levels, one="high")
+    ones = bitstream.count_ones(run / "bits.txt", cycles, one="high")
+
+    # Steering nodes late in each period, split by where the current went
+    instants = start + 0.9 * CLOCK_PERIOD + CLOCK_PERIOD * np.arange(cycles)
+    sinking = np.array([level == "1" for level in levels])
+    if sinking.all() or not sinking.any():
+        raise PostError("the conversion never changed state, so the steering nodes can't be compared")
+    result = {"ones": ones}
+    for node, on_state in (("xp", ~sinking), ("xn", sinking)):
+        values = np.interp(instants, time, columns[node])
+        result[f"{node}_move_mv"] = 1e3 * abs(values[on_state].mean() - values[~on_state].mean())
+    return result
+
+
+def channel_figures(run: Path, cycles: int = 256) -> dict:
+    """Count difference against the sensor's conductance step, and the run's cost."""
+    log = run / "run.log"
+    found = figures(log)
+    count1, count2, vsensor, rbase, gas, cal, sim_cycles = need(
+        found, "count1", "count2", "vsensor1", "rbase_ohm", "gas", "cal_code", "sim_cycles")
+    int_values = need(found, "int_min1", "int_min2", "int_max1", "int_max2")
+    if rbase <= 0 or sim_cycles <= 0:
+        raise PostError("rbase_ohm and sim_cycles must be positive")
+
+    # The user reads the change against the sensor voltage of the first conversion.
+    ideal = cycles * vsensor * gas / rbase / FULL_SCALE
+    current1 = cal * IDAC_LSB + FULL_SCALE * count1 / cycles - FULL_SCALE / 2
+    current2 = cal * IDAC_LSB + FULL_SCALE * count2 / cycles - FULL_SCALE / 2
+    if current2 <= 0:
+        raise PostError("the second conversion reads no sensor current")
+    return {
+        "ideal_counts": ideal,
+        "error_counts": abs(count2 - count1 - ideal),
+        "dr_pct": 100 * (current1 / current2 - 1),
+        "int_min": min(int_values[:2]),
+        "int_max": max(int_values[2:]),
+        "cpu_s_per_cycle": analysis_seconds(log) / sim_cycles,
+    }
+
+
+def idac_figures(run: Path, codes: int = 256) -> dict:
+    """Largest |DNL| and |INL| of the IDAC's sweep, against the line through its endpoints."""
+    code, columns = bitstream.read_wrdata(run / "idac.data", ["i_out"])
+    if len(code) != codes or np.any(np.round(code) != np.arange(codes)):
+        raise PostError(f"the sweep does not hold codes 0 to {codes - 1} once each")
+
+    # The source holding the virtual ground delivers what the IDAC sinks.
+    current = -columns["i_out"]
+    lsb = (current[-1] - current[0]) / (codes - 1)
+    if lsb <= 0:
+        raise PostError("the IDAC current does not rise from code 0 to the full code")
+    dnl = np.diff(current) / lsb - 1
+    inl = (current - current[0]) / lsb - np.arange(codes)
+    return {
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "lsb_na": 1e9 * lsb,
+        "zero_na": 1e9 * current[0],
+    }
+
+
+POSTS = {"count": count_figures, "channel": channel_figures, "idac": idac_figures}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m colmox.posts")
+    parser.add_argument("bench", choices=sorted(POSTS))
+    parser.add_argument("--run", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    run = Path(args.run or os.environ.get("SIGNOFF_DIR", ""))
+    if not run.is_dir():
+        print("error: no run folder", file=sys.stderr)
+        return 1
+    try:
+        result = POSTS[args.bench](run)
+    except (PostError, bitstream.BitstreamError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from colmox import posts
+from colmox.bitstream import BitstreamError
+
+PERIOD = 1e-6
+
+
+def write_count_run(run, pattern, start=20.5e-6, xp_step=3e-3, xn_step=5e-3, log=True):
+    """A run folder as the count deck leaves it: levels change at CLK falls, 1 ns edges."""
+    time = np.arange(0, start + (len(pattern) + 2) * PERIOD, 10e-9)
+    index = np.clip(np.floor((time - start) / PERIOD).astype(int), -1, len(pattern))
+    bits = np.array([0] + [int(c) for c in pattern] + [0])[index + 1]
+    snk_out = 1.3 * bits
+    xp = 1.40 + xp_step * (1 - bits)
+    xn = 0.66 + xn_step * bits
+    columns = np.column_stack([time, snk_out, time, xp, time, xn])
+    np.savetxt(run / "count.data", columns)
+    if log:
+        (run / "run.log").write_text(f"junk line\nfb_start = {start:.6e}\nseq_ones = 0\n")
+
+
+def test_count_known_pattern(tmp_path):
+    pattern = ("1101" * 64)
+    write_count_run(tmp_path, pattern)
+    result = posts.count_figures(tmp_path, cycles=256)
+    assert result["ones"] == 192
+    assert result["xp_move_mv"] == pytest.approx(3.0, abs=0.05)
+    assert result["xn_move_mv"] == pytest.approx(5.0, abs=0.05)
+    assert (tmp_path / "bits.txt").exists()
+
+
+def test_count_reads_the_period_after_the_fall(tmp_path):
+    pattern = "0" + "1" * 255
+    write_count_run(tmp_path, pattern)
+    assert posts.count_figures(tmp_path, cycles=256)["ones"] == 255
+
+
+def test_count_without_start_fails(tmp_path):
+    write_count_run(tmp_path, "10" * 128, log=False)
+    (tmp_path / "run.log").write_text("seq_ones = 3\n")
+    with pytest.raises(posts.PostError, match="fb_start"):
+        posts.count_figures(tmp_path)
+
+
+def test_count_with_short_data_fails(tmp_path):
+    write_count_run(tmp_path, "10" * 20)
+    with pytest.raises(BitstreamError):
+        posts.count_figures(tmp_path, cycles=256)
+
+
+def channel_log(run, int_order=(0.70, 0.75, 1.05, 1.10), analysis=True):
+    lines = [
+        "count1 = 100", "count2 = 210", "vsensor1 = 0.15", "rbase_ohm = 1.000000e+04",
+        "gas = 1.111111e-01", "cal_code = 144", "sim_cycles = 1000",
+        f"int_min1 = {int_order[0]}", f"int_min2 = {int_order[1]}",
+        f"int_max1 = {int_order[2]}", f"int_max2 = {int_order[3]}",
+    ]
+    if analysis:
+        lines.append("Total analysis time (seconds) = 250.0")
+    (run / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_channel_error_against_the_conductance_step(tmp_path):
+    channel_log(tmp_path)
+    result = posts.channel_figures(tmp_path)
+    ideal = 256 * 0.15 * 1.111111e-01 / 10e3 / 4e-6
+    assert result["ideal_counts"] == pytest.approx(ideal)
+    assert result["error_counts"] == pytest.approx(abs(110 - ideal))
+    assert result["cpu_s_per_cycle"] == pytest.approx(0.25)
+    current1 = 144 * 100e-9 + 4e-6 * 100 / 256 - 2e-6
+    current2 = 144 * 100e-9 + 4e-6 * 210 / 256 - 2e-6
+    assert result["dr_pct"] == pytest.approx(100 * (current1 / current2 - 1))
+    assert result["dr_pct"] < 0
+
+
+def test_channel_int_range_in_both_orders(tmp_path):
+    channel_log(tmp_path, (0.70, 0.75, 1.05, 1.10))
+    first = posts.channel_figures(tmp_path)
+    channel_log(tmp_path, (0.75, 0.70, 1.10, 1.05))
+    second = posts.channel_figures(tmp_path)
+    assert first["int_min"] == second["int_min"] == 0.70
+    assert first["int_max"] == second["int_max"] == 1.10
+
+
+def test_channel_without_analysis_time_fails(tmp_path):
+    channel_log(tmp_path, analysis=False)
+    with pytest.raises(posts.PostError, match="analysis time"):
+        posts.channel_figures(tmp_path)
+
+
+def test_channel_with_missing_count_fails(tmp_path):
+    channel_log(tmp_path)
+    text = (tmp_path / "run.log").read_text().replace("count2 = 210\n", "")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(posts.PostError, match="count2"):
+        posts.channel_figures(tmp_path)
+
+
+def test_figures_take_the_last_value():
+    import tempfile, pathlib
+    with tempfile.TemporaryDirectory() as folder:
+        log = pathlib.Path(folder) / "run.log"
+        log.write_text("a = 1\nb = x\na = 2.5e-3\n")
+        assert posts.figures(log) == {"a": 2.5e-3}
+
+
+def test_command_line_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert posts.main(["count"]) == 1
+
+
+def write_sweep(run, current):
+    code = np.arange(len(current), dtype=float)
+    np.savetxt(run / "idac.data", np.column_stack([code, -np.asarray(current)]))
+
+
+def test_idac_ideal_staircase(tmp_path):
+    write_sweep(tmp_path, 2e-9 + 100e-9 * np.arange(256))
+    result = posts.idac_figures(tmp_path)
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["lsb_na"] == pytest.approx(100)
+    assert result["zero_na"] == pytest.approx(2)
+
+
+def test_idac_wide_step_and_its_mirror(tmp_path):
+    current = 100e-9 * np.arange(256, dtype=float)
+    current[128:] += 50e-9
+    current[200:] -= 20e-9
+    write_sweep(tmp_path, current)
+    wide = posts.idac_figures(tmp_path)
+    lsb = (current[-1] - current[0]) / 255
+    assert wide["dnl_lsb"] == pytest.approx(50e-9 / lsb + 100e-9 / lsb - 1, rel=1e-6)
+    mirrored = 100e-9 * np.arange(256, dtype=float)
+    mirrored[128:] -= 50e-9
+    mirrored[200:] += 20e-9
+    write_sweep(tmp_path, mirrored)
+    narrow = posts.idac_figures(tmp_path)
+    assert narrow["dnl_lsb"] == pytest.approx(1 - 50e-9 / (25470e-9 / 255), rel=1e-6)
+    assert narrow["inl_lsb"] == pytest.approx(wide["inl_lsb"], abs=0.01)
+    assert narrow["inl_lsb"] > 0.3
+
+
+def test_idac_sweep_with_missing_codes_fails(tmp_path):
+    write_sweep(tmp_path, 100e-9 * np.arange(200))
+    with pytest.raises(posts.PostError, match="codes 0 to 255"):
+        posts.idac_figures(tmp_path)
+
+
+def test_idac_reversed_sweep_fails(tmp_path):
+    write_sweep(tmp_path, -100e-9 * np.arange(256))
+    with pytest.raises(posts.PostError, match="does not rise"):
+        posts.idac_figures(tmp_path)

@@ -1,0 +1,116 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSSA}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=VGN}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=PD}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=PDB}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=BOOST}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=VGP}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=VCN}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=VCP}
+T {Every line here copies the IDAC gate line VGN, so nothing is self-biased. VCN and VCP put the common nodes of the steering pairs at the voltage of the devices they copy.} -400 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCLAMP L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=lMCLAMPd lab=VGN}
+C {lab_pin.sym} -20 300 0 0 {name=lMCLAMPg lab=PD}
+C {lab_pin.sym} 20 330 0 1 {name=lMCLAMPs lab=VSSA}
+C {lab_pin.sym} 20 300 0 1 {name=lMCLAMPb lab=VSSA}
+T {gate line clamp, takes IBIAS in power-down} -20 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MBP L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -170 0 1 {name=lMBPd lab=BOOSTB}
+C {lab_pin.sym} 180 -200 0 0 {name=lMBPg lab=BOOST}
+C {lab_pin.sym} 220 -230 0 1 {name=lMBPs lab=VDDA}
+C {lab_pin.sym} 220 -200 0 1 {name=lMBPb lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MBN L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=lMBNd lab=BOOSTB}
+C {lab_pin.sym} 180 300 0 0 {name=lMBNg lab=BOOST}
+C {lab_pin.sym} 220 330 0 1 {name=lMBNs lab=VSSA}
+C {lab_pin.sym} 220 300 0 1 {name=lMBNb lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MBOOST L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -170 0 1 {name=lMBOOSTd lab=VGN}
+C {lab_pin.sym} 380 -200 0 0 {name=lMBOOSTg lab=BOOSTB}
+C {lab_pin.sym} 420 -230 0 1 {name=lMBOOSTs lab=VDDA}
+C {lab_pin.sym} 420 -200 0 1 {name=lMBOOSTb lab=VDDA}
+T {about 3 uA while BOOST is high} 380 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MCOPYP L=8 W=2.5 nf=5 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=lMCOPYPd lab=VCP}
+C {lab_pin.sym} 580 300 0 0 {name=lMCOPYPg lab=VGN}
+C {lab_pin.sym} 620 330 0 1 {name=lMCOPYPs lab=VSSA}
+C {lab_pin.sym} 620 300 0 1 {name=lMCOPYPb lab=VSSA}
+T {5 units: 0.5 uA} 580 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MDIODEP L=8 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -170 0 1 {name=lMDIODEPd lab=VCP}
+C {lab_pin.sym} 580 -200 0 0 {name=lMDIODEPg lab=VCP}
+C {lab_pin.sym} 620 -230 0 1 {name=lMDIODEPs lab=VDDA}
+C {lab_pin.sym} 620 -200 0 1 {name=lMDIODEPb lab=VDDA}
+T {narrow: VCP sits a saturation margin below the steering replica} 580 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MFEEDN L=8 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -170 0 1 {name=lMFEEDNd lab=VCN}
+C {lab_pin.sym} 780 -200 0 0 {name=lMFEEDNg lab=VCP}
+C {lab_pin.sym} 820 -230 0 1 {name=lMFEEDNs lab=VDDA}
+C {lab_pin.sym} 820 -200 0 1 {name=lMFEEDNb lab=VDDA}
+T {0.5 uA, copies MDIODEP} 780 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MREPN L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 120 0 1 {name=lMREPNd lab=VCN}
+C {lab_pin.sym} 780 150 0 0 {name=lMREPNg lab=VCN}
+C {lab_pin.sym} 820 180 0 1 {name=lMREPNs lab=NA}
+C {lab_pin.sym} 820 150 0 1 {name=lMREPNb lab=VSSA}
+T {steering replica at the fbdac's density} 780 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 350 0 0 {name=MUNITN L=8 W=2.5 nf=5 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 320 0 1 {name=lMUNITNd lab=NA}
+C {lab_pin.sym} 780 350 0 0 {name=lMUNITNg lab=NA}
+C {lab_pin.sym} 820 380 0 1 {name=lMUNITNs lab=VSSA}
+C {lab_pin.sym} 820 350 0 1 {name=lMUNITNb lab=VSSA}
+T {5 units at 0.5 uA: Vgs equals VGN} 780 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MCOPYN L=8 W=5 nf=10 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 320 0 1 {name=lMCOPYNd lab=Z}
+C {lab_pin.sym} 980 350 0 0 {name=lMCOPYNg lab=VGN}
+C {lab_pin.sym} 1020 380 0 1 {name=lMCOPYNs lab=VSSA}
+C {lab_pin.sym} 1020 350 0 1 {name=lMCOPYNb lab=VSSA}
+T {10 units: 1 uA} 980 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MCASN L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 1 {name=lMCASNd lab=VGP}
+C {lab_pin.sym} 980 150 0 0 {name=lMCASNg lab=VCN}
+C {lab_pin.sym} 1020 180 0 1 {name=lMCASNs lab=Z}
+C {lab_pin.sym} 1020 150 0 1 {name=lMCASNb lab=VSSA}
+T {keeps MCOPYN's drain at VGN} 980 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=MCASP L=0.5 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -120 0 1 {name=lMCASPd lab=VGP}
+C {lab_pin.sym} 980 -150 0 0 {name=lMCASPg lab=VCP}
+C {lab_pin.sym} 1020 -180 0 1 {name=lMCASPs lab=Y}
+C {lab_pin.sym} 1020 -150 0 1 {name=lMCASPb lab=VDDA}
+T {steering replica at the fbdac's density} 980 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MMIRP L=4 W=16 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -270 0 1 {name=lMMIRPd lab=Y}
+C {lab_pin.sym} 980 -300 0 0 {name=lMMIRPg lab=VGP}
+C {lab_pin.sym} 1020 -330 0 1 {name=lMMIRPs lab=VDDA}
+C {lab_pin.sym} 1020 -300 0 1 {name=lMMIRPb lab=VDDA}
+T {half of the fbdac source, low Vt for headroom at 1.62 V} 980 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MCLN L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=lMCLNd lab=VCN}
+C {lab_pin.sym} 1180 300 0 0 {name=lMCLNg lab=PD}
+C {lab_pin.sym} 1220 330 0 1 {name=lMCLNs lab=VSSA}
+C {lab_pin.sym} 1220 300 0 1 {name=lMCLNb lab=VSSA}
+T {power-down clamps} 1180 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MCLP L=1 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -170 0 1 {name=lMCLPd lab=VGP}
+C {lab_pin.sym} 1180 -200 0 0 {name=lMCLPg lab=PDB}
+C {lab_pin.sym} 1220 -230 0 1 {name=lMCLPs lab=VDDA}
+C {lab_pin.sym} 1220 -200 0 1 {name=lMCLPb lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MCLV L=1 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -170 0 1 {name=lMCLVd lab=VCP}
+C {lab_pin.sym} 1380 -200 0 0 {name=lMCLVg lab=PDB}
+C {lab_pin.sym} 1420 -230 0 1 {name=lMCLVs lab=VDDA}
+C {lab_pin.sym} 1420 -200 0 1 {name=lMCLVb lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CVCN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 1 {name=lcvcn1 lab=VCN}
+C {lab_pin.sym} 1600 330 0 1 {name=lcvcn2 lab=VSSA}
+T {0.8 pF holds VCN against the driver kicks} 1620 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=CVCP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -230 0 1 {name=lcvcp1 lab=VDDA}
+C {lab_pin.sym} 1800 -170 0 1 {name=lcvcp2 lab=VCP}
+T {0.8 pF holds VCP} 1820 -160 0 0 0.2 0.2 {}
