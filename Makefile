@@ -34,7 +34,7 @@ $(COSIM): $(RTL)
 	mv build/cosim/obj/.so $@
 
 # Unit tests, then every bench at every corner through the project's sign-off
-test: all
+test: setup all
 	python3 -m pytest -q tests
 	signoff run signoff/colmox.toml
 
@@ -42,7 +42,7 @@ unit:
 	python3 -m pytest -q tests
 
 # The whole channel at the typical corner: calibrated code, both counts, resistance change
-run: all
+run: setup all
 	signoff sim signoff/colmox.toml channel --corner tt
 
 clean:

@@ -31,14 +31,14 @@ vvc0 vcode0 0 {vdd*(code-2*floor(code/2))}
 save v(done) i(vsense) v(idac0) v(idac1) v(idac2) v(idac3) v(idac4) v(idac5) v(idac6) v(idac7)
 set cells = ( xseg0 xseg1 xseg2 xseg3 xseg4 xseg5 xseg6 xseg7 xseg8 xseg9 xseg10 xseg11 xseg12 xseg13 xseg14 xbin3 xbin2 xbin1 xbin0 )
 foreach cell $cells
-  save @m.xcore.xidac.$cell.xmout.msky130_fd_pr__nfet_01v8[id]
+  save @m.xcore.xidac.{$cell}.xmout.msky130_fd_pr__nfet_01v8[id]
 end
 run
 
 * IDAC current into SNS_BOT: the output devices of its steering cells
 let idac_out = 0
 foreach cell $cells
-  let idac_out = idac_out + @m.xcore.xidac.$cell.xmout.msky130_fd_pr__nfet_01v8[id]
+  let idac_out = idac_out + @m.xcore.xidac.{$cell}.xmout.msky130_fd_pr__nfet_01v8[id]
 end
 
 * after DONE the integrator is held in reset and the feedback is dumped
@@ -48,7 +48,7 @@ let t_to = t_done + 13u
 let cal_code = 0
 foreach b 0 1 2 3 4 5 6 7
   meas tran level find v(idac$b) at=$&t_from
-  let cal_code = cal_code + (level > 0.9) * 2^$b
+  let cal_code = cal_code + (level gt 0.9) * 2^$b
 end
 echo "cal_code = $&cal_code"
 meas tran i_sensor avg i(vsense) from=$&t_from to=$&t_to

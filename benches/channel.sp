@@ -37,12 +37,12 @@ aicode0 d_idac0 d_icode0 hold
 .meas tran rbase_ohm param='rbase'
 .meas tran gas param='gas_share'
 .control
-save v(done) v(sns_top) v(sns_bot) v(xcore.xint.int)
+save v(done) v(sns_top) v(sns_bot) v(xcore.int)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 + v(count9) v(count10) v(count11) v(count12)
 + v(idac0) v(idac1) v(idac2) v(idac3) v(idac4) v(idac5) v(idac6) v(idac7)
 run
-rusage totaltime
+shell sh $ROOT/benches/cpu_seconds.sh
 let sim_cycles = floor(tran1.time[length(tran1.time)-1]/1u)
 echo "sim_cycles = $&sim_cycles"
 
@@ -52,30 +52,31 @@ let t_read = t_done1 + 2u
 let cal_code = 0
 foreach b 0 1 2 3 4 5 6 7
   meas tran level find v(idac$b) at=$&t_read
-  let cal_code = cal_code + (level > 0.9) * 2^$b
+  let cal_code = cal_code + (level gt 0.9) * 2^$b
 end
-let count1 = 0
+let first = 0
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12
   meas tran level find v(count$b) at=$&t_read
-  let count1 = count1 + (level > 0.9) * 2^$b
+  let first = first + (level gt 0.9) * 2^$b
 end
 let t_read = t_done2 + 2u
-let count2 = 0
+let second = 0
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12
   meas tran level find v(count$b) at=$&t_read
-  let count2 = count2 + (level > 0.9) * 2^$b
+  let second = second + (level gt 0.9) * 2^$b
 end
 echo "cal_code = $&cal_code"
-echo "count1 = $&count1"
-echo "count2 = $&count2"
+echo "count1 = $&first"
+echo "count2 = $&second"
 
 * sensor voltage during the first conversion, INT's range over both
 let t_from1 = t_done1 - 256u
 let t_from2 = t_done2 - 256u
-meas tran vsensor1 avg v(sns_top,sns_bot) from=$&t_from1 to=$&t_done1
-meas tran int_min1 min v(xcore.xint.int) from=$&t_from1 to=$&t_done1
-meas tran int_max1 max v(xcore.xint.int) from=$&t_from1 to=$&t_done1
-meas tran int_min2 min v(xcore.xint.int) from=$&t_from2 to=$&t_done2
-meas tran int_max2 max v(xcore.xint.int) from=$&t_from2 to=$&t_done2
+let sensor_voltage = v(sns_top) - v(sns_bot)
+meas tran vsensor1 avg sensor_voltage from=$&t_from1 to=$&t_done1
+meas tran int_min1 min v(xcore.int) from=$&t_from1 to=$&t_done1
+meas tran int_max1 max v(xcore.int) from=$&t_from1 to=$&t_done1
+meas tran int_min2 min v(xcore.int) from=$&t_from2 to=$&t_done2
+meas tran int_max2 max v(xcore.int) from=$&t_from2 to=$&t_done2
 .endc
 .end

@@ -44,7 +44,7 @@ let t_read = t_done + 2u
 let seq_ones = 0
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12
   meas tran level find v(count$b) at=$&t_read
-  let seq_ones = seq_ones + (level > 0.9) * 2^$b
+  let seq_ones = seq_ones + (level gt 0.9) * 2^$b
 end
 echo "seq_ones = $&seq_ones"
 wrdata count.data v(xcore.xint.snk_out) v(xcore.xint.xfb.xp) v(xcore.xint.xfb.xn)

@@ -8,7 +8,7 @@ vboost boost 0 0
 vbench vbench 0 1.8
 ibias vbench ibias 1u
 ribias vbench ibias 10g
-xbias vdda 0 ibias pd pdb boost vgp vcn vcp colmox_bias
+xbias vdda 0 ibias pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
 xidac vdda 0 ibias vcn c7 c6 c5 c4 c3 c2 c1 c0 out colmox_idac
 
 * the integrator's virtual ground

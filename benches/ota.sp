@@ -34,8 +34,9 @@ csensor sns_top sns_bot 20p
 * The baseline sink stands in for the IDAC at code 100, so the OTA carries no DC current.
 xidac sns_bot vgn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* comparator input and wire loads
-ccomp int_load 0 20f
+* comparator in its precharge phase, and wire loads
+vphi1 phi1 0 0
+xcmp vdda 0 phi1 inp int_load q qb colmox_comparator
 cw_sns_bot sns_bot 0 32f
 cw_int int 0 17f
 

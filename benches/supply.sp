@@ -30,7 +30,7 @@ vvc0 vcode0 0 0
 .control
 set cells = ( xseg0 xseg1 xseg2 xseg3 xseg4 xseg5 xseg6 xseg7 xseg8 xseg9 xseg10 xseg11 xseg12 xseg13 xseg14 xbin3 xbin2 xbin1 xbin0 )
 foreach cell $cells
-  save @m.xcore.xidac.$cell.xmdump.msky130_fd_pr__nfet_01v8[id]
+  save @m.xcore.xidac.{$cell}.xmdump.msky130_fd_pr__nfet_01v8[id]
 end
 save i(vdda) i(vsense) v(fb_en)
 run
@@ -38,7 +38,7 @@ run
 * the IDAC's unused segments draw from VDDA through their dump devices
 let idac_dump = 0
 foreach cell $cells
-  let idac_dump = idac_dump + @m.xcore.xidac.$cell.xmdump.msky130_fd_pr__nfet_01v8[id]
+  let idac_dump = idac_dump + @m.xcore.xidac.{$cell}.xmdump.msky130_fd_pr__nfet_01v8[id]
 end
 meas tran t_conv when v(fb_en)=0.9 rise=1
 let t_from = t_conv + 5u

@@ -7,7 +7,7 @@
 .include sensor.spice
 
 * 10 kOhm at VDAC code 12, a conversion with ICODE 150 requested as PD falls
-.param rbase=10e3 tpd=5u tstop=45u
+.param rbase=10e3 tpd=5u tstop=75u
 vrst rst_n 0 pwl(0 {vddd} 0.1u {vddd} 0.11u 0 0.4u 0 0.41u {vddd})
 vpd pd_src 0 pwl(0 {vddd} {tpd} {vddd} {tpd+2n} 0)
 rpd pd_src pd 1k
@@ -27,56 +27,22 @@ vvc1 vcode1 0 0
 vvc0 vcode0 0 0
 
 .tran 50n {tstop} 0 50n
-.meas tran t_pd param='tpd'
 .control
 set cells = ( xseg0 xseg1 xseg2 xseg3 xseg4 xseg5 xseg6 xseg7 xseg8 xseg9 xseg10 xseg11 xseg12 xseg13 xseg14 xbin3 xbin2 xbin1 xbin0 )
 foreach cell $cells
-  save @m.xcore.xidac.$cell.xmout.msky130_fd_pr__nfet_01v8[id]
+  save @m.xcore.xidac.{$cell}.xmout.msky130_fd_pr__nfet_01v8[id]
 end
-save v(sns_top) v(xcore.xint.rsti) @m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(sns_top) v(xcore.xint.rsti) v(pd) @m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcore.xint.xfb.xmsnk.msky130_fd_pr__nfet_01v8[id]
 run
 
-* a current is settled once it stays within 10 nA of its final value, SNS_TOP within 0.1 mV
+* currents into SNS_BOT and SNS_TOP, for the settling in colmox.posts
 let idac_out = 0
 foreach cell $cells
-  let idac_out = idac_out + @m.xcore.xidac.$cell.xmout.msky130_fd_pr__nfet_01v8[id]
+  let idac_out = idac_out + @m.xcore.xidac.{$cell}.xmout.msky130_fd_pr__nfet_01v8[id]
 end
 let source = abs(@m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id])
 let sink = abs(@m.xcore.xint.xfb.xmsnk.msky130_fd_pr__nfet_01v8[id])
-let top = v(sns_top)
-let t_end = tran1.time[length(tran1.time)-1]
-let t_tail = t_end - 3u
-meas tran idac_final avg idac_out from=$&t_tail to=$&t_end
-meas tran source_final avg source from=$&t_tail to=$&t_end
-meas tran sink_final avg sink from=$&t_tail to=$&t_end
-meas tran top_final avg top from=$&t_tail to=$&t_end
-let idac_off = abs(idac_out - idac_final) - 10n
-let source_off = abs(source - source_final) - 10n
-let sink_off = abs(sink - sink_final) - 10n
-let top_off = abs(top - top_final) - 0.1m
-meas tran t_idac when idac_off=0 cross=last
-meas tran t_source when source_off=0 cross=last
-meas tran t_sink when sink_off=0 cross=last
-meas tran t_top when top_off=0 cross=last
-meas tran t_release when v(xcore.xint.rsti)=0.9 fall=1
-
-* the first strobe (CLK rising) after everything has settled and the reset has opened
-let t_ready = t_release
-if t_idac > t_ready
-  let t_ready = t_idac
-end
-if t_source > t_ready
-  let t_ready = t_source
-end
-if t_sink > t_ready
-  let t_ready = t_sink
-end
-if t_top > t_ready
-  let t_ready = t_top
-end
-let t_decision = (floor(t_ready/1u) + 1)*1u
-let wakeup_us = (t_decision - t_pd)/1u
-echo "wakeup_us = $&wakeup_us"
+wrdata wake.data idac_out source sink v(sns_top) v(xcore.xint.rsti) v(pd)
 .endc
 .end

@@ -14,8 +14,7 @@ FULL_SCALE = 4e-6
 CLOCK_PERIOD = 1e-6
 IDAC_LSB = 100e-9
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 
 class PostError(RuntimeError):
@@ -37,14 +36,6 @@ def need(found: dict, *names):
     if missing:
         raise PostError(f"the log has no {', '.join(missing)}")
     return [found[name] for name in names]
-
-
-def analysis_seconds(log: Path) -> float:
-    times = [float(m.group(1)) for line in Path(log).read_text(errors="replace").splitlines()
-             if (m := ANALYSIS_TIME.match(line))]
-    if not times:
-        raise PostError("the log has no total analysis time")
-    return times[-1]
 
 
 def count_figures(run: Path, cycles: int = 256) -> dict:
@@ -72,10 +63,9 @@ def count_figures(run: Path, cycles: int = 256) -> dict:
 
 def channel_figures(run: Path, cycles: int = 256) -> dict:
     """Count difference against the sensor's conductance step, and the run's cost."""
-    log = run / "run.log"
-    found = figures(log)
-    count1, count2, vsensor, rbase, gas, cal, sim_cycles = need(
-        found, "count1", "count2", "vsensor1", "rbase_ohm", "gas", "cal_code", "sim_cycles")
+    found = figures(run / "run.log")
+    count1, count2, vsensor, rbase, gas, cal, sim_cycles, cpu = need(
+        found, "count1", "count2", "vsensor1", "rbase_ohm", "gas", "cal_code", "sim_cycles", "cpu_s")
     int_values = need(found, "int_min1", "int_min2", "int_max1", "int_max2")
     if rbase <= 0 or sim_cycles <= 0:
         raise PostError("rbase_ohm and sim_cycles must be positive")
@@ -92,7 +82,7 @@ def channel_figures(run: Path, cycles: int = 256) -> dict:
         "dr_pct": 100 * (current1 / current2 - 1),
         "int_min": min(int_values[:2]),
         "int_max": max(int_values[2:]),
-        "cpu_s_per_cycle": analysis_seconds(log) / sim_cycles,
+        "cpu_s_per_cycle": cpu / sim_cycles,
     }
 
 
@@ -117,7 +107,72 @@ def idac_figures(run: Path, codes: int = 256) -> dict:
     }
 
 
-POSTS = {"count": count_figures, "channel": channel_figures, "idac": idac_figures}
+def cycle_means(time, values, start: float, cycles: int):
+    """Mean of a waveform over each clock cycle from start, by the trapezoid rule."""
+    means = []
+    for k in range(cycles):
+        low, high = start + k * CLOCK_PERIOD, start + (k + 1) * CLOCK_PERIOD
+        inside = (time > low) & (time < high)
+        grid = np.concatenate([[low], time[inside], [high]])
+        level = np.interp(grid, time, values)
+        means.append(np.trapezoid(level, grid) / CLOCK_PERIOD)
+    return np.array(means)
+
+
+def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, tail_cycles=20) -> dict:
+    """Time from PD falling to the first strobe that sees settled currents and an open reset.
+
+    A decision is valid once every current into SNS_BOT is within 10 nA of its final value and
+    SNS_TOP within 0.1 mV, and once the integrator's reset has opened. A converting channel keeps
+    moving these by its own feedback, so each is taken as a mean over every clock cycle, and its
+    final value is the band of those means over the run's last cycles. Strobes fall on whole
+    clock periods.
+    """
+    time, columns = bitstream.read_wrdata(
+        run / "wake.data", ["idac", "source", "sink", "top", "reset", "pd"])
+    pd_fall = crossing(time, columns["pd"], 0.5 * columns["pd"].max(), rising=False)
+    release = crossing(time, columns["reset"], 0.5 * columns["reset"].max(), rising=False,
+                       after=pd_fall)
+
+    first = np.ceil(pd_fall / CLOCK_PERIOD) * CLOCK_PERIOD
+    cycles = int(np.floor((time[-1] - first) / CLOCK_PERIOD))
+    if cycles <= tail_cycles + 2:
+        raise PostError("the run ends too soon after PD falls")
+    settled_from = first
+    for name, tolerance in (("idac", current_tolerance), ("source", current_tolerance),
+                            ("sink", current_tolerance), ("top", voltage_tolerance)):
+        means = cycle_means(time, columns[name], first, cycles)
+        tail = means[-tail_cycles:]
+        off = (means < tail.min() - tolerance) | (means > tail.max() + tolerance)
+        if abs(tail[: tail_cycles // 2].mean() - tail[tail_cycles // 2:].mean()) > tolerance:
+            raise PostError(f"{name} has not settled by the end of the run")
+        if off.any():
+            last = np.nonzero(off)[0][-1]
+            settled_from = max(settled_from, first + (last + 1) * CLOCK_PERIOD)
+
+    # The strobe at t decides on the cycle before it, which must be settled and out of reset.
+    strobe = max(settled_from + CLOCK_PERIOD, np.floor(release / CLOCK_PERIOD + 1e-9) * CLOCK_PERIOD
+                 + CLOCK_PERIOD)
+    return {
+        "wakeup_us": (strobe - pd_fall) / 1e-6,
+        "settled_us": (settled_from - pd_fall) / 1e-6,
+        "release_us": (release - pd_fall) / 1e-6,
+    }
+
+
+def crossing(time, values, level, rising: bool, after: float = -np.inf) -> float:
+    """First time after `after` that a waveform crosses level in the given direction."""
+    above = values > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    for index in edges:
+        if above[index + 1] == rising and time[index + 1] > after:
+            t0, t1 = time[index], time[index + 1]
+            v0, v1 = values[index], values[index + 1]
+            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    raise PostError("a waveform never makes the crossing that was looked for")
+
+
+POSTS = {"count": count_figures, "channel": channel_figures, "idac": idac_figures, "wake": wake_figures}
 
 
 def main(argv=None) -> int:

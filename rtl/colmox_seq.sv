@@ -2,8 +2,8 @@
 // After PD falls it raises BOOST for a few cycles and holds the integrator in reset, latching any
 // START edge that arrives meanwhile. A measurement then runs a binary search of the IDAC code (MSB
 // first, one integrate-and-compare step per bit), an incremental conversion that counts the
-// comparator's ones, or both, as MODE asks. The analog controls change on CLK rising edges and are
-// retimed on the falling edge inside the macro, so every count below is in rising edges.
+// comparator's ones, or both, as MODE asks. The state moves on CLK rising edges, so every count
+// below is in rising edges; the analog controls follow on the falling edge.
 module colmox_seq #(
   parameter int HOLD_CYCLES  = 13,
   parameter int BOOST_CYCLES = 4,
@@ -44,6 +44,7 @@ module colmox_seq #(
   logic        len_q;
   logic [7:0]  code;
   logic [12:0] ones;
+  logic        rst_d, fb_en_d, fb_src_d;
 
   wire start_edge = start_sync & ~start_prev;
   wire hold_ends  = (state == HOLD) && (hold_count == 4'(HOLD_CYCLES - 1));
@@ -76,9 +77,9 @@ module colmox_seq #(
       done       <= 1'b0;
       count      <= '0;
       cal        <= '0;
-      rst_int    <= 1'b1;
-      fb_en      <= 1'b0;
-      fb_src     <= 1'b0;
+      rst_d    <= 1'b1;
+      fb_en_d      <= 1'b0;
+      fb_src_d     <= 1'b0;
       boost      <= 1'b0;
     end else begin
       pd_meta    <= pd;
@@ -96,14 +97,14 @@ module colmox_seq #(
       if (pd_sync) begin
         state      <= HOLD;
         hold_count <= '0;
-        rst_int    <= 1'b1;
-        fb_en      <= 1'b0;
-        fb_src     <= 1'b0;
+        rst_d    <= 1'b1;
+        fb_en_d      <= 1'b0;
+        fb_src_d     <= 1'b0;
         boost      <= 1'b0;
       end else begin
         case (state)
           HOLD: begin
-            rst_int    <= 1'b1;
+            rst_d    <= 1'b1;
             boost      <= (hold_count < 4'(BOOST_CYCLES));
             hold_count <= hold_count + 4'd1;
             if (hold_count == 4'(HOLD_CYCLES - 1)) begin
@@ -113,9 +114,9 @@ module colmox_seq #(
           end
 
           IDLE: begin
-            rst_int <= 1'b1;
-            fb_en   <= 1'b0;
-            fb_src  <= 1'b0;
+            rst_d <= 1'b1;
+            fb_en_d   <= 1'b0;
+            fb_src_d  <= 1'b0;
           end
 
           // One step: 2 reset cycles, then integration with the source forced on for the first
@@ -123,7 +124,7 @@ module colmox_seq #(
           CAL: begin
             cycle <= cycle + 13'd1;
             case (cycle)
-              13'd0: rst_int <= 1'b1;
+              13'd0: rst_d <= 1'b1;
               13'd1: begin
                 if (step == 4'd0) code <= 8'h80;
                 else if (step < 4'd8) code <= kept | next;
@@ -139,10 +140,10 @@ module colmox_seq #(
                 end
               end
               13'd2: begin
-                rst_int <= 1'b0;
-                fb_src  <= 1'b1;
+                rst_d <= 1'b0;
+                fb_src_d  <= 1'b1;
               end
-              13'(2 + FORCE_CYCLES): fb_src <= 1'b0;
+              13'(2 + FORCE_CYCLES): fb_src_d <= 1'b0;
               13'(STEP_CYCLES - 1): begin
                 cycle <= '0;
                 step  <= step + 4'd1;
@@ -156,21 +157,21 @@ module colmox_seq #(
           CONV: begin
             cycle <= cycle + 13'd1;
             if (cycle == 13'd0) begin
-              rst_int <= 1'b1;
-              fb_en   <= 1'b0;
-              fb_src  <= 1'b0;
+              rst_d <= 1'b1;
+              fb_en_d   <= 1'b0;
+              fb_src_d  <= 1'b0;
             end else if (cycle == 13'd2) begin
-              rst_int <= 1'b0;
-              fb_src  <= 1'b1;
+              rst_d <= 1'b0;
+              fb_src_d  <= 1'b1;
               ones    <= '0;
             end else if (cycle == 13'd3) begin
-              fb_src <= 1'b0;
-              fb_en  <= 1'b1;
+              fb_src_d <= 1'b0;
+              fb_en_d  <= 1'b1;
             end else if (cycle == last_cycle) begin
               count   <= ones + 13'(bit_in);
               done    <= 1'b1;
-              rst_int <= 1'b1;
-              fb_en   <= 1'b0;
+              rst_d <= 1'b1;
+              fb_en_d   <= 1'b0;
               state   <= IDLE;
             end else if (cycle > 13'd3) begin
               ones <= ones + 13'(bit_in);
@@ -197,6 +198,20 @@ module colmox_seq #(
           end
         end
       end
+    end
+  end
+
+  // The analog controls follow half a cycle later, on the CLK falling edge, so the reset switch
+  // and the feedback move away from the comparator's strobe on the rising edge.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_int <= 1'b1;
+      fb_en   <= 1'b0;
+      fb_src  <= 1'b0;
+    end else begin
+      rst_int <= rst_d;
+      fb_en   <= fb_en_d;
+      fb_src  <= fb_src_d;
     end
   end
 

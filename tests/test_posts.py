@@ -58,7 +58,7 @@ def channel_log(run, int_order=(0.70, 0.75, 1.05, 1.10), analysis=True):
         f"int_max1 = {int_order[2]}", f"int_max2 = {int_order[3]}",
     ]
     if analysis:
-        lines.append("Total analysis time (seconds) = 250.0")
+        lines.append("cpu_s = 250.0")
     (run / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -86,7 +86,7 @@ def test_channel_int_range_in_both_orders(tmp_path):
 
 def test_channel_without_analysis_time_fails(tmp_path):
     channel_log(tmp_path, analysis=False)
-    with pytest.raises(posts.PostError, match="analysis time"):
+    with pytest.raises(posts.PostError, match="cpu_s"):
         posts.channel_figures(tmp_path)
 
 
@@ -102,8 +102,8 @@ def test_figures_take_the_last_value():
     import tempfile, pathlib
     with tempfile.TemporaryDirectory() as folder:
         log = pathlib.Path(folder) / "run.log"
-        log.write_text("a = 1\nb = x\na = 2.5e-3\n")
-        assert posts.figures(log) == {"a": 2.5e-3}
+        log.write_text("a = 1\nb = x\na = 2.5e-3\nm = 4.1e-01 from= 1e-06 to= 2e-06\nn = 3x\n")
+        assert posts.figures(log) == {"a": 2.5e-3, "m": 0.41}
 
 
 def test_command_line_without_run_folder_fails(monkeypatch):
@@ -153,3 +153,59 @@ def test_idac_reversed_sweep_fails(tmp_path):
     write_sweep(tmp_path, -100e-9 * np.arange(256))
     with pytest.raises(posts.PostError, match="does not rise"):
         posts.idac_figures(tmp_path)
+
+
+def write_wake_run(run, idac_at=12.3e-6, top_at=9.0e-6, release_at=22.5e-6, pd_at=5.0e-6, stop=60e-6):
+    time = np.arange(0, stop, 5e-9)
+    ripple = 50e-9 * np.sin(2 * np.pi * time / 1e-6)
+    idac = np.where(time > idac_at, 15e-6, 0.0) + ripple
+    source = np.where(time > 8e-6, 2e-6, 0.0)
+    sink = np.where(time > 7e-6, 2e-6, 0.0)
+    top = np.where(time > top_at, 1.0466, 0.9) + 1e-3 * np.sin(2 * np.pi * time / 1e-6)
+    reset = np.where((time > pd_at) & (time > release_at), 0.0, 1.8)
+    pd = np.where(time < pd_at, 1.8, 0.0)
+    columns = []
+    for values in (idac, source, sink, top, reset, pd):
+        columns += [time, values]
+    np.savetxt(run / "wake.data", np.column_stack(columns))
+
+
+def test_wake_waits_for_the_reset(tmp_path):
+    write_wake_run(tmp_path)
+    result = posts.wake_figures(tmp_path)
+    assert result["release_us"] == pytest.approx(17.5, abs=0.01)
+    assert result["settled_us"] == pytest.approx(8.0, abs=0.01)
+    assert result["wakeup_us"] == pytest.approx(18.0, abs=0.01)
+
+
+def test_wake_waits_for_the_last_current_in_either_order(tmp_path):
+    write_wake_run(tmp_path, idac_at=30.2e-6, top_at=9.0e-6)
+    late_idac = posts.wake_figures(tmp_path)
+    write_wake_run(tmp_path, idac_at=9.0e-6, top_at=30.2e-6)
+    late_top = posts.wake_figures(tmp_path)
+    assert late_idac["wakeup_us"] == late_top["wakeup_us"] == pytest.approx(27.0, abs=0.01)
+
+
+def test_wake_ignores_the_conversions_own_ripple(tmp_path):
+    write_wake_run(tmp_path)
+    data = np.loadtxt(tmp_path / "wake.data")
+    time = data[:, 0]
+    pattern = np.array([30e-9, -25e-9, 10e-9, -30e-9, 20e-9])
+    cycle = np.floor(time / 1e-6).astype(int)
+    data[:, 1] += np.where(time > 13e-6, pattern[cycle % len(pattern)], 0.0)
+    np.savetxt(tmp_path / "wake.data", data)
+    assert posts.wake_figures(tmp_path)["wakeup_us"] == pytest.approx(18.0, abs=0.01)
+
+
+def test_wake_never_settled_fails(tmp_path):
+    write_wake_run(tmp_path, idac_at=58.5e-6)
+    with pytest.raises(posts.PostError, match="not settled"):
+        posts.wake_figures(tmp_path)
+
+
+def test_wake_with_missing_column_fails(tmp_path):
+    write_wake_run(tmp_path)
+    data = np.loadtxt(tmp_path / "wake.data")
+    np.savetxt(tmp_path / "wake.data", data[:, :10])
+    with pytest.raises(BitstreamError, match="columns"):
+        posts.wake_figures(tmp_path)

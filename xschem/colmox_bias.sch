@@ -13,7 +13,9 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=BOOST}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=VGP}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=VCN}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=VCP}
-T {Every line here copies the IDAC gate line VGN, so nothing is self-biased. VCN and VCP put the common nodes of the steering pairs at the voltage of the devices they copy.} -400 -520 0 0 0.3 0.3 {}
+C {opin.sym} -400 -220 0 0 {name=p10 lab=VCNF}
+C {opin.sym} -400 -200 0 0 {name=p11 lab=VCPF}
+T {Every line here copies the IDAC gate line VGN, so nothing is self-biased. VCN and VCP put the common nodes of the steering pairs at the voltage of the devices they copy. VCNF and VCPF are copies for the feedback DAC's drivers, which kick them every cycle, so the IDAC's cascodes stay quiet.} -400 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCLAMP L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=lMCLAMPd lab=VGN}
 C {lab_pin.sym} -20 300 0 0 {name=lMCLAMPg lab=PD}
@@ -114,3 +116,52 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=CVCP model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1800 -230 0 1 {name=lcvcp1 lab=VDDA}
 C {lab_pin.sym} 1800 -170 0 1 {name=lcvcp2 lab=VCP}
 T {0.8 pF holds VCP} 1820 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MCOPYPF L=8 W=2.5 nf=5 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=lMCOPYPFd lab=VCPF}
+C {lab_pin.sym} 1980 300 0 0 {name=lMCOPYPFg lab=VGN}
+C {lab_pin.sym} 2020 330 0 1 {name=lMCOPYPFs lab=VSSA}
+C {lab_pin.sym} 2020 300 0 1 {name=lMCOPYPFb lab=VSSA}
+T {5 units: 0.5 uA} 1980 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MDIODEPF L=8 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -170 0 1 {name=lMDIODEPFd lab=VCPF}
+C {lab_pin.sym} 1980 -200 0 0 {name=lMDIODEPFg lab=VCPF}
+C {lab_pin.sym} 2020 -230 0 1 {name=lMDIODEPFs lab=VDDA}
+C {lab_pin.sym} 2020 -200 0 1 {name=lMDIODEPFb lab=VDDA}
+T {as MDIODEP} 1980 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=MFEEDNF L=8 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -170 0 1 {name=lMFEEDNFd lab=VCNF}
+C {lab_pin.sym} 2180 -200 0 0 {name=lMFEEDNFg lab=VCP}
+C {lab_pin.sym} 2220 -230 0 1 {name=lMFEEDNFs lab=VDDA}
+C {lab_pin.sym} 2220 -200 0 1 {name=lMFEEDNFb lab=VDDA}
+T {as MFEEDN} 2180 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 150 0 0 {name=MREPNF L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 120 0 1 {name=lMREPNFd lab=VCNF}
+C {lab_pin.sym} 2180 150 0 0 {name=lMREPNFg lab=VCNF}
+C {lab_pin.sym} 2220 180 0 1 {name=lMREPNFs lab=NAF}
+C {lab_pin.sym} 2220 150 0 1 {name=lMREPNFb lab=VSSA}
+T {as MREPN} 2180 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 350 0 0 {name=MUNITNF L=8 W=2.5 nf=5 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 320 0 1 {name=lMUNITNFd lab=NAF}
+C {lab_pin.sym} 2180 350 0 0 {name=lMUNITNFg lab=NAF}
+C {lab_pin.sym} 2220 380 0 1 {name=lMUNITNFs lab=VSSA}
+C {lab_pin.sym} 2220 350 0 1 {name=lMUNITNFb lab=VSSA}
+T {as MUNITN} 2180 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MCLNF L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=lMCLNFd lab=VCNF}
+C {lab_pin.sym} 2380 300 0 0 {name=lMCLNFg lab=PD}
+C {lab_pin.sym} 2420 330 0 1 {name=lMCLNFs lab=VSSA}
+C {lab_pin.sym} 2420 300 0 1 {name=lMCLNFb lab=VSSA}
+T {power-down clamps} 2380 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=MCLVF L=1 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -170 0 1 {name=lMCLVFd lab=VCPF}
+C {lab_pin.sym} 2380 -200 0 0 {name=lMCLVFg lab=PDB}
+C {lab_pin.sym} 2420 -230 0 1 {name=lMCLVFs lab=VDDA}
+C {lab_pin.sym} 2420 -200 0 1 {name=lMCLVFb lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=CVCNF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 270 0 1 {name=lcvcnf1 lab=VCNF}
+C {lab_pin.sym} 2600 330 0 1 {name=lcvcnf2 lab=VSSA}
+T {1.8 pF takes the drivers' charge} 2620 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -200 0 0 {name=CVCPF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -230 0 1 {name=lcvcpf1 lab=VDDA}
+C {lab_pin.sym} 2800 -170 0 1 {name=lcvcpf2 lab=VCPF}
+T {1.8 pF} 2820 -160 0 0 0.2 0.2 {}

@@ -23,26 +23,15 @@ C {lab_pin.sym} 180 0 0 0 {name=lMDUMPg lab=GD}
 C {lab_pin.sym} 220 30 0 1 {name=lMDUMPs lab=IN}
 C {lab_pin.sym} 220 0 0 1 {name=lMDUMPb lab=VSSA}
 T {matches MOUT} 180 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -170 0 1 {name=lMP1d lab=SELB}
-C {lab_pin.sym} 380 -200 0 0 {name=lMP1g lab=SEL}
-C {lab_pin.sym} 420 -230 0 1 {name=lMP1s lab=VDDA}
-C {lab_pin.sym} 420 -200 0 1 {name=lMP1b lab=VDDA}
-T {minimum inverter} 380 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=lMN1d lab=SELB}
-C {lab_pin.sym} 380 0 0 0 {name=lMN1g lab=SEL}
-C {lab_pin.sym} 420 30 0 1 {name=lMN1s lab=VSSA}
-C {lab_pin.sym} 420 0 0 1 {name=lMN1b lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP2 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 1 {name=lMP2d lab=GO}
-C {lab_pin.sym} 580 -200 0 0 {name=lMP2g lab=SELB}
+C {lab_pin.sym} 580 -200 0 0 {name=lMP2g lab=GD}
 C {lab_pin.sym} 620 -230 0 1 {name=lMP2s lab=VCN}
 C {lab_pin.sym} 620 -200 0 1 {name=lMP2b lab=VCN}
-T {drivers swing VSSA to VCN} 580 -290 0 0 0.2 0.2 {}
+T {drivers swing VSSA to VCN, GO follows GD} 580 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=lMN2d lab=GO}
-C {lab_pin.sym} 580 0 0 0 {name=lMN2g lab=SELB}
+C {lab_pin.sym} 580 0 0 0 {name=lMN2g lab=GD}
 C {lab_pin.sym} 620 30 0 1 {name=lMN2s lab=VSSA}
 C {lab_pin.sym} 620 0 0 1 {name=lMN2b lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP3 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}

@@ -25,8 +25,8 @@ module seq_wake_tb;
     end
   endtask
 
-  // START is raised in power-down and PD falls at an offset (ns) after a rising edge. The reset
-  // switch opens at the CLK fall after rst_int falls, half a cycle later.
+  // START is raised in power-down and PD falls at an offset (ns) after a rising edge; rst_int
+  // falls on the CLK edge that opens the reset switch.
   task automatic wake(input int offset, output real release_us);
     realtime fall_time;
     pd = 1'b1;
@@ -38,7 +38,7 @@ module seq_wake_tb;
     pd = 1'b0;
     fall_time = $realtime;
     @(negedge rst_int);
-    release_us = ($realtime - fall_time + 500.0) / 1000.0;
+    release_us = ($realtime - fall_time) / 1000.0;
   endtask
 
   real release_us;
@@ -65,13 +65,14 @@ module seq_wake_tb;
     #1 check(!done, "DONE cleared by a START edge during the hold");
     check(dut.state == dut.HOLD, "the START edge arrived during the hold");
     @(negedge rst_int);
-    check($realtime - fall + 500 <= 18000, "measurement begins when the hold ends");
+    check($realtime - fall <= 18000, "measurement begins when the hold ends");
     wait (done);
     check(count == 13'd255, "conversion after a held START counts");
 
     // reset release against the PD phase
     for (int offset = 1; offset < 1000; offset += 111) begin
       wake(offset, release_us);
+      $display("release = %0.3f us after PD, offset %0d ns", release_us, offset);
       check(release_us <= 18.0, $sformatf("reset open %0.2f us after PD (offset %0d ns)", release_us, offset));
       wait (done);
       repeat (3) @(posedge clk);

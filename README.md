@@ -1,0 +1,123 @@
+# colmox
+
+colmox is a baseline-cancelling readout macro for one metal-oxide gas sensor, in SKY130 on 1.8 V
+devices. A 5-bit VDAC sets the sensor's top node between 0.9 and 1.4 V, a calibrated 8-bit IDAC
+sinks the sensor's baseline current at the integrator's 0.9 V virtual ground, and a first-order
+incremental current-mode delta-sigma converter counts what is left: plus or minus 2 uA full scale,
+15.6 nA a count in 256 cycles and 1 nA a count in 4096 cycles at 1 MHz. A SystemVerilog sequencer
+runs the IDAC's binary calibration search and then the count.
+
+This is the first cut of the whole channel: every analog block is transistors at schematic level,
+the sequencer's RTL runs inside ngspice, and the channel calibrates and converts at the typical
+corner. Nothing is drawn yet.
+
+```
+ VREF ─┬──────────────────────┬────────────────────────────────┐
+       │  vdac_string         │            C_int 20 pF         │
+VCODE ─┤  + vdac_buffer ── SNS_TOP ─[sensor]─ SNS_BOT ─┬─┤├─┬── INT ─► comparator ─► retime ─► BIT ─► seq
+       │                                        │      └ ota ┘ (+ in VREF)  phi1 CLK↑     phi2 CLK↓    │
+       │                          IDAC sinks I_idac    fbdac ±2 uA ◄──────────────────────────────────┘
+IBIAS ─► idac_array reference ─► bias copies for fbdac, ota, vdac_buffer
+```
+
+## Results
+
+Every figure below is from the schematic (transistor level with junction areas and estimated
+wire loads), simulated by `signoff sim signoff/colmox.toml BENCH --corner CORNER` on the commit
+that carries this file. Nothing here comes from the model (not built yet) or from an extracted
+layout (none drawn yet). The whole set of rows and their state at every corner is printed by
+`make test`; the rows still open stand in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Getting started
+
+Two commands, from a fresh clone on a machine with the tools below:
+
+| command | what it does |
+|---|---|
+| `make run` | installs the Python packages, builds the netlists and the sequencer's d_cosim library, and runs the channel bench at tt: the calibrated code, both counts and the measured resistance change |
+| `make test` | the same set-up, the unit tests, then `signoff run signoff/colmox.toml`: every bench at every corner. CI runs this through `.ci/run` |
+
+Tools the project needs, all on the PATH: `signoff` (the project's sign-off), ngspice 45 with
+XSPICE and `vlnggen`, xschem, Verilator, Icarus Verilog, GNU make, Python 3 (NumPy and pytest are
+installed by `make setup`), and the sky130A kit under `$PDK_ROOT`.
+
+`signoff` judges every row of the specification. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason.
+
+## Operation
+
+After PD falls, the sequencer raises BOOST for 4 cycles, which speeds the IDAC gate line's slew,
+and holds the integrator in reset for 13 cycles after PD is synchronised. A START edge that comes
+in power-down or during this hold is kept: it clears DONE at once and its measurement begins
+when the hold ends, skipping its own first reset cycle. So the reset opens at most 18 us after PD
+falls, whatever the phase of PD against CLK.
+
+A calibration is a binary search, MSB first. Each step resets the integrator for 2 cycles,
+then integrates for 54 cycles, the first 2 of them with the feedback DAC forced to source 2 uA.
+The bit is kept when the comparator still sees INT below VREF, that is while the input current is
+above about -75 nA. A calibration takes 450 cycles.
+
+A conversion resets the integrator for 2 cycles and then runs N = 256 or 4096 feedback cycles.
+The first feedback cycle is a forced source, counted as a zero, so that the feedback covers
+exactly the cycles in which the input is integrated; the rest follow the comparator. The ones
+count is N (I_in + 2 uA) / 4 uA, where I_in = I_sensor - I_idac flows into SNS_BOT.
+
+The comparator strobes on CLK rising edges. Its decision is retimed by a flip-flop on the falling
+edge, and the sequencer moves the reset, FB_EN and FB_SRC on that same falling edge, so the
+feedback switches half a cycle after the strobe whatever the comparator's resolution time.
+
+| port | direction | description |
+|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V |
+| VDDD, VSSD | supply | sequencer supply, same range |
+| VREF | input | 0.9 V, gates only |
+| IBIAS | input | 1 uA sunk by the macro |
+| PD | input | power-down, active high |
+| CLK | input | 1 MHz |
+| RST_N | input | sequencer reset, active low |
+| VCODE[4:0] | input | VDAC code |
+| START | input | starts one measurement on a rising edge |
+| MODE[1:0] | input | 0 calibrate then convert, 1 convert with ICODE, 2 calibrate only (3 acts as 1) |
+| LEN | input | 0 for 256 cycles, 1 for 4096 |
+| ICODE[7:0] | input | IDAC code in mode 1; 0 turns the IDAC off |
+| SNS_TOP | output | sensor top node, 0.9 to 1.4 V |
+| SNS_BOT | inout | sensor low end, virtual ground at VREF |
+| DONE | output | high from the end of a measurement to the next START |
+| COUNT[12:0] | output | ones count |
+| CAL[7:0] | output | calibrated IDAC code |
+
+## Where things are
+
+| path | contents |
+|---|---|
+| `xschem/` | leaf cells, one block a file, with the reason for each size beside the device |
+| `spice/` | the levels above (colmox_idac, colmox_integrator, colmox_vdac, colmox_core), with the `cw_` wire loads |
+| `rtl/` | the sequencer and its d_cosim view |
+| `benches/` | ngspice decks and the shared harness (supplies, reference, IBIAS, clock, sequencer, sensor model) |
+| `colmox/` | the count routine (`bitstream.py`) and the benches' post scripts (`posts.py`) |
+| `tests/` | unit tests, the sequencer's wake-up test in Icarus, known bitstreams in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
+| `doc/` | the design review's table and the notes on design failures |
+
+## Departures from the plan
+
+The plan's numbers were followed except where a simulation or the review showed one wrong; each
+change has its note in `doc/notes/`.
+
+- The wake-up hold is 13 cycles after PD is synchronised, not 24, and a START edge during it is
+  kept (design review, cases 10 and 11).
+- The first feedback cycle of a conversion is a forced source counted as a zero, rather than a
+  dumped cycle, so the input and feedback windows match.
+- The thermometer decoding of the IDAC code is in kit cells on VDDA, and the d_cosim view of the
+  sequencer leaves CAL out (`doc/notes/cosim-vector-width.md`).
+- The sequencer retimes RST_INT, FB_EN and FB_SRC to the CLK falling edge itself, so the retime
+  cell keeps one flip-flop, for the decision.
+- The feedback DAC's drivers have their own bias lines (VCNF, VCPF), so their kicks stay off
+  the IDAC's cascodes.
+
+## Cost
+
+SIM_COST

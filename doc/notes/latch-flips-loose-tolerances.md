@@ -1,0 +1,16 @@
+# Retimed decisions that changed between clock edges
+
+**Failed.** With `abstol=1e-11 chgtol=1e-13 vntol=1e-5` added to speed up the channel benches,
+the count bench's sequencer counted 191 ones while the feedback actually applied held 193. The
+retiming flop's output BIT changed at a few CLK rising edges, where its clock PHI2 has no rising
+edge, and stayed there.
+
+**Cause.** Numerical, not the circuit. Across a 0.35 ns step at the clock edge, the solver took the
+flop's latch into its other stable state. The same bench with ngspice's default tolerances, with
+or without device bypass, shows no such edge (checked on the BIT waveform of the 290-cycle count
+run at tt: every change of BIT follows a CLK fall).
+
+**Fix.** The configuration keeps the default tolerances and uses only `klu bypass=1`. A second
+change made on the way, two buffers that delay PHI1 until PHI2 has fallen, stays: it keeps the
+comparator's outputs still while the flop's clock falls, and it did not cure this failure by
+itself.
