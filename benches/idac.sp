@@ -1,4 +1,7 @@
 * colmox idac: DC sweep of the 256 codes into the virtual ground
+* Device bypass lets the operating point settle on a false one, so this deck turns it off.
+.option bypass=0
+
 .include ../spice/colmox_idac.spice
 
 vdda vdda 0 {vdd}

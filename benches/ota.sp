@@ -1,4 +1,7 @@
 colmox_ota integrator amplifier, DC gain and loop phase margin
+* Device bypass lets the operating point settle on a false one, so this deck turns it off.
+.option bypass=0
+
 
 * supplies and controls
 vdda vdda 0 {vdd}

@@ -1,4 +1,7 @@
 VDAC buffer and string: loop gain, droop and set points
+* Device bypass lets the operating point settle on a false one, so this deck turns it off.
+.option bypass=0
+
 
 .param rbase=10e3
 .param code=31

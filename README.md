@@ -28,7 +28,23 @@ that carries this file. Nothing here comes from the model (not built yet) or fro
 layout (none drawn yet). The whole set of rows and their state at every corner is printed by
 `make test`; the rows still open stand in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 50 / 22 / 28 nA | 233 / 123 / 100.5 nA | 10 / 73 / CI nA | missed at ss_cold |
+| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 191 | 192 | 193 | met |
+| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.03 | 0.17 | CI | met at tt and ss_cold |
+| IDAC DNL / INL, 20 mismatch samples | at most 0.5 / 1 LSB | 0.41 / 0.45 LSB | | | met on the schematic; the extracted array is not drawn yet |
+| integrator amplifier DC gain | at least 60 dB | 82.9 dB | 83.0 dB | 81.6 dB | met |
+| integrator loop phase margin, upper crossing | at least 55 deg | 133 deg | 123 deg | 144 deg | met |
+| VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 81 / 66 deg | 78 / 69 deg | 80 / 63 deg | met |
+| wake-up, PD falling to the first valid decision | at most 20 us | 26 us | 18 us | 45 us | missed at tt and ff_hot |
+| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.005 uA | met |
+| supply current less sensor and IDAC, converting | at most 80 uA at tt | 34.4 uA | | | met |
+| input-referred noise, 4096 cycles at 100 kOhm (stretch) | below 0.5 nA | 0.60 nA | | | estimate from .noise, missed |
+| model agreement; sequencer bench, reset test and flow | | | | | not built yet |
+
+In the channel bench at tt the calibration chose code 147, the conversions counted 123 and 227,
+INT stayed between 0.79 and 1.01 V, and the measured resistance change was -10.00 %.
 
 ## Getting started
 
@@ -120,4 +136,10 @@ change has its note in `doc/notes/`.
 
 ## Cost
 
-SIM_COST
+The channel bench costs 0.93 CPU-s per clock cycle at tt and ss_cold (ngspice's own CPU time over
+the 1014 simulated cycles), three times the budget of 0.3. The core holds 709 MOSFETs, kit cells
+included, and every one is evaluated at each Newton iteration; the VDAC string with its
+selection tree (171) and the IDAC decoder (136) are the largest static parts.
+`doc/notes/retime-in-sequencer.md` says what was already cut. The whole
+`signoff run` took about 32 minutes on 8 cores (1632 s for the rows, 266 s for the planted
+fault).
