@@ -94,12 +94,13 @@ project covers the case; a test that does not exist yet says so.
      - The hold is 13 cycles after PD is synchronised, and a measurement that waited for it skips
        its first reset cycle, so the reset opens at most 18 us after PD falls. The wake bench runs
        the sequencer and times the first strobe after both the settling and the reset's release.
-     - ``wake`` bench, row ``wakeup``; ``tests/rtl/seq_wake_tb.sv`` checks the release time for
-       nine phases of PD against CLK.
+     - ``wake`` bench, rows ``wakeup`` and ``reset_release`` (the project's own, at most 18 us);
+       ``tests/rtl/seq_wake_tb.sv`` checks the release time for nine phases of PD against CLK.
    * - 11
      - START was ignored during the hold, so a user who pulsed PD and raised START 10 us later got
        no measurement, while DONE still showed the previous result.
      - moderate
      - A START edge during the hold is kept, clears DONE at once, and its measurement begins when
        the hold ends.
-     - ``tests/rtl/seq_wake_tb.sv`` starts with DONE high and raises START 10 us after PD falls.
+     - ``tests/rtl/seq_wake_tb.sv`` starts with DONE high and raises START 10 us after PD falls;
+       the ``seqwake`` bench runs it in CI as the project's own row ``start_during_hold``.

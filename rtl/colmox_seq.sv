@@ -77,9 +77,9 @@ module colmox_seq #(
       done       <= 1'b0;
       count      <= '0;
       cal        <= '0;
-      rst_d    <= 1'b1;
-      fb_en_d      <= 1'b0;
-      fb_src_d     <= 1'b0;
+      rst_d      <= 1'b1;
+      fb_en_d    <= 1'b0;
+      fb_src_d   <= 1'b0;
       boost      <= 1'b0;
     end else begin
       pd_meta    <= pd;
@@ -97,14 +97,14 @@ module colmox_seq #(
       if (pd_sync) begin
         state      <= HOLD;
         hold_count <= '0;
-        rst_d    <= 1'b1;
-        fb_en_d      <= 1'b0;
-        fb_src_d     <= 1'b0;
+        rst_d      <= 1'b1;
+        fb_en_d    <= 1'b0;
+        fb_src_d   <= 1'b0;
         boost      <= 1'b0;
       end else begin
         case (state)
           HOLD: begin
-            rst_d    <= 1'b1;
+            rst_d      <= 1'b1;
             boost      <= (hold_count < 4'(BOOST_CYCLES));
             hold_count <= hold_count + 4'd1;
             if (hold_count == 4'(HOLD_CYCLES - 1)) begin
@@ -114,9 +114,9 @@ module colmox_seq #(
           end
 
           IDLE: begin
-            rst_d <= 1'b1;
-            fb_en_d   <= 1'b0;
-            fb_src_d  <= 1'b0;
+            rst_d    <= 1'b1;
+            fb_en_d  <= 1'b0;
+            fb_src_d <= 1'b0;
           end
 
           // One step: 2 reset cycles, then integration with the source forced on for the first
@@ -140,8 +140,8 @@ module colmox_seq #(
                 end
               end
               13'd2: begin
-                rst_d <= 1'b0;
-                fb_src_d  <= 1'b1;
+                rst_d    <= 1'b0;
+                fb_src_d <= 1'b1;
               end
               13'(2 + FORCE_CYCLES): fb_src_d <= 1'b0;
               13'(STEP_CYCLES - 1): begin
@@ -157,21 +157,21 @@ module colmox_seq #(
           CONV: begin
             cycle <= cycle + 13'd1;
             if (cycle == 13'd0) begin
-              rst_d <= 1'b1;
-              fb_en_d   <= 1'b0;
-              fb_src_d  <= 1'b0;
+              rst_d    <= 1'b1;
+              fb_en_d  <= 1'b0;
+              fb_src_d <= 1'b0;
             end else if (cycle == 13'd2) begin
-              rst_d <= 1'b0;
-              fb_src_d  <= 1'b1;
-              ones    <= '0;
+              rst_d    <= 1'b0;
+              fb_src_d <= 1'b1;
+              ones     <= '0;
             end else if (cycle == 13'd3) begin
               fb_src_d <= 1'b0;
               fb_en_d  <= 1'b1;
             end else if (cycle == last_cycle) begin
               count   <= ones + 13'(bit_in);
               done    <= 1'b1;
-              rst_d <= 1'b1;
-              fb_en_d   <= 1'b0;
+              rst_d   <= 1'b1;
+              fb_en_d <= 1'b0;
               state   <= IDLE;
             end else if (cycle > 13'd3) begin
               ones <= ones + 13'(bit_in);

@@ -85,3 +85,9 @@ C {lab_pin.sym} 620 670 0 1 {name=l38 lab=well}
 C {lab_pin.sym} 620 730 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 620 700 0 1 {name=l40 lab=VSSA}
 T {minimum, only the well moves} 660 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M5 L=0.3 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=l41 lab=RSTB}
+C {lab_pin.sym} 20 930 0 1 {name=l42 lab=BOT}
+C {lab_pin.sym} 20 870 0 1 {name=l43 lab=TOP}
+C {lab_pin.sym} 20 900 0 1 {name=l44 lab=VDDA}
+T {PMOS half of the reset: the NMOS alone took more than the 2 reset cycles to pull INT down from 1.6 V at ss_cold} -20 960 0 0 0.2 0.2 {}

@@ -72,7 +72,7 @@ module seq_wake_tb;
     // reset release against the PD phase
     for (int offset = 1; offset < 1000; offset += 111) begin
       wake(offset, release_us);
-      $display("release = %0.3f us after PD, offset %0d ns", release_us, offset);
+      $display("PD %0d ns after a CLK edge: reset open %0.3f us after PD", offset, release_us);
       check(release_us <= 18.0, $sformatf("reset open %0.2f us after PD (offset %0d ns)", release_us, offset));
       wait (done);
       repeat (3) @(posedge clk);

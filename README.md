@@ -38,6 +38,8 @@ layout (none drawn yet). The whole set of rows and their state at every corner i
 | integrator loop phase margin, upper crossing | at least 55 deg | 133 deg | 123 deg | 144 deg | met |
 | VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 81 / 66 deg | 78 / 69 deg | 80 / 63 deg | met |
 | wake-up, PD falling to the first valid decision | at most 20 us | 26 us | 18 us | 45 us | missed at tt and ff_hot |
+| PD falling to the reset's opening (project's own row) | at most 18 us | 17.5 us | 17.5 us | 17.5 us | met |
+| START during the wake-up hold, RTL in Icarus (project's own row) | no failure | 0 of 14 checks failed | | | met |
 | power-down current, CLK running | at most 1 uA at ff_hot | | | 0.005 uA | met |
 | supply current less sensor and IDAC, converting | at most 80 uA at tt | 34.4 uA | | | met |
 | input-referred noise, 4096 cycles at 100 kOhm (stretch) | below 0.5 nA | 0.60 nA | | | estimate from .noise, missed |
