@@ -23,7 +23,7 @@ project covers the case; a test that does not exist yet says so.
      - serious
      - Non-overlap from the two CLK phases in at most 12 kit cells, a 50 ns maximum step, and a
        budget of 0.3 CPU-s per cycle.
-     - The channel bench prints ``cpu_s_per_cycle`` (ngspice's analysis time over the simulated
+     - The channel bench prints ``cpu_s_per_cycle`` (ngspice's CPU time over the simulated
        cycles). The README quotes it beside the CI time.
    * - 2
      - With CLK running in power-down, a delay chain, the comparator and the retiming flip-flop

@@ -8,8 +8,8 @@ incremental current-mode delta-sigma converter counts what is left: plus or minu
 runs the IDAC's binary calibration search and then the count.
 
 This is the first cut of the whole channel: every analog block is transistors at schematic level,
-the sequencer's RTL runs inside ngspice, and the channel calibrates and converts at the typical
-corner. Nothing is drawn yet.
+the sequencer's RTL runs inside ngspice, and the channel calibrates and converts at all three
+corners. Nothing is drawn yet.
 
 ```
  VREF ─┬──────────────────────┬────────────────────────────────┐
@@ -22,31 +22,36 @@ IBIAS ─► idac_array reference ─► bias copies for fbdac, ota, vdac_buffer
 
 ## Results
 
-Every figure below is from the schematic (transistor level with junction areas and estimated
-wire loads), simulated by `signoff sim signoff/colmox.toml BENCH --corner CORNER` on the commit
-that carries this file. Nothing here comes from the model (not built yet) or from an extracted
-layout (none drawn yet). The whole set of rows and their state at every corner is printed by
-`make test`; the rows still open stand in `signoff/pending`.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire
+loads) in the CI run of `make test`, which is `signoff run signoff/colmox.toml`, on commit ba49805.
+Nothing here comes from the model (not built yet) or from an extracted layout (none drawn yet).
+`make test` prints every row at every corner; the rows still open stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 50 / 22 / 28 nA | 233 / 123 / 100.5 nA | 10 / 73 / CI nA | missed at ss_cold |
-| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 191 | 192 | 193 | met |
-| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.03 | 0.17 | CI | met at tt and ss_cold |
+| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 11 / 22 / 29 nA | 53 / 60 / 100.3 nA | 10 / 29 / 23 nA | missed at ss_cold and 320 kOhm |
+| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 191 | 192 | 192 | met |
+| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 1.03 | 0.19 | 1.20 | met |
 | IDAC DNL / INL, 20 mismatch samples | at most 0.5 / 1 LSB | 0.41 / 0.45 LSB | | | met on the schematic; the extracted array is not drawn yet |
 | integrator amplifier DC gain | at least 60 dB | 82.9 dB | 83.0 dB | 81.6 dB | met |
 | integrator loop phase margin, upper crossing | at least 55 deg | 133 deg | 123 deg | 144 deg | met |
 | VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 81 / 66 deg | 78 / 69 deg | 80 / 63 deg | met |
-| wake-up, PD falling to the first valid decision | at most 20 us | 26 us | 18 us | 45 us | missed at tt and ff_hot |
-| PD falling to the reset's opening (project's own row) | at most 18 us | 17.5 us | 17.5 us | 17.5 us | met |
-| START during the wake-up hold, RTL in Icarus (project's own row) | no failure | 0 of 14 checks failed | | | met |
-| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.005 uA | met |
+| wake-up, PD falling to the first valid decision | at most 20 us | 49 us | 40 us | 18 us | missed at tt and ss_cold |
+| PD falling to the reset's opening (the project's own row) | at most 18 us | 17.5 us | 17.5 us | 17.5 us | met |
+| START during the wake-up hold, RTL in Icarus (the project's own row) | no failure | 0 of 14 checks failed | | | met |
+| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.007 uA | met |
 | supply current less sensor and IDAC, converting | at most 80 uA at tt | 34.4 uA | | | met |
-| input-referred noise, 4096 cycles at 100 kOhm (stretch) | below 0.5 nA | 0.60 nA | | | estimate from .noise, missed |
+| input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.60 nA | 0.66 nA | 0.57 nA | missed |
 | model agreement; sequencer bench, reset test and flow | | | | | not built yet |
 
-In the channel bench at tt the calibration chose code 147, the conversions counted 123 and 227,
-INT stayed between 0.79 and 1.01 V, and the measured resistance change was -10.00 %.
+In the channel bench at tt the calibration chose code 146, the two conversions counted 130 and
+233, INT stayed between 0.79 and 1.01 V, and the measured resistance change was -9.91 % for a
+-10 % step. The count bench's steering nodes moved by 6.3 to 7.7 mV between states.
+
+The wake-up figure is the weakest. The reset opens 17.5 us after PD falls at every corner, but
+the cycle means of the IDAC and feedback currents keep moving by 30 to 60 nA with the feedback
+pattern, through the IDAC gate line, so the 10 nA criterion is met late or early depending on
+where the pattern's excursions fall.
 
 ## Getting started
 
@@ -138,10 +143,9 @@ change has its note in `doc/notes/`.
 
 ## Cost
 
-The channel bench costs 0.93 CPU-s per clock cycle at tt and ss_cold (ngspice's own CPU time over
-the 1014 simulated cycles), three times the budget of 0.3. The core holds 709 MOSFETs, kit cells
+The channel bench costs 0.89 to 0.97 CPU-s per clock cycle (ngspice's own CPU time over the 1014
+simulated cycles, in the CI run above), three times the budget of 0.3. The core holds 709 MOSFETs, kit cells
 included, and every one is evaluated at each Newton iteration; the VDAC string with its
 selection tree (171) and the IDAC decoder (136) are the largest static parts.
-`doc/notes/retime-in-sequencer.md` says what was already cut. The whole
-`signoff run` took about 32 minutes on 8 cores (1632 s for the rows, 266 s for the planted
-fault).
+`doc/notes/retime-in-sequencer.md` says what was already cut. That CI run took 29 minutes on
+8 cores, 24 of them for the rows and 4.5 for the planted fault.
