@@ -6,7 +6,8 @@ gate line at 0.34 V instead of 0.66 V, INT at 0.15 V, the decoder's outputs at m
 
 **Cause.** Device bypass, which the configuration sets for the transients. With it, ngspice's gmin
 stepping ended on that non-physical point and reported success. Without bypass the same netlist
-converges in dynamic gmin stepping to the true point (gate line 0.656 V, INT 0.900 V, 78.5 uA
+(a direct ngspice run of the noise deck's schematic netlist at tt) converges in dynamic gmin
+stepping to the true point (gate line 0.656 V, INT 0.900 V, 78.5 uA
 from VDDA).
 
 **Fix.** The noise deck sets `bypass=0` (and the sparse solver, because KLU breaks `.noise`), and

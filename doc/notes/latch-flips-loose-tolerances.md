@@ -7,7 +7,7 @@ edge, and stayed there.
 
 **Cause.** Numerical, not the circuit. Across a 0.35 ns step at the clock edge, the solver took the
 flop's latch into its other stable state. The same bench with ngspice's default tolerances, with
-or without device bypass, shows no such edge (checked on the BIT waveform of the 290-cycle count
+or without device bypass, shows no such edge (checked on the BIT waveform of the schematic's 290-cycle count
 run at tt: every change of BIT follows a CLK fall).
 
 **Fix.** The configuration keeps the default tolerances and uses only `klu bypass=1`. A second

@@ -10,5 +10,5 @@ lines.
 
 **Fix.** Low-threshold PMOS (`pfet_01v8_lvt`) for the mirror and the source, which lifts VGP to
 0.89 V at ss_cold, and clamps of L = 1 um. The source then reads 1.9991, 1.9995 and 2.0110 uA at
-tt, ss_cold and ff_hot, and the sink 2.0002, 2.0088 and 1.9905 uA (operating point of the bias,
-feedback DAC and array alone, `signoff sim` on a private bench).
+tt, ss_cold and ff_hot, and the sink 2.0002, 2.0088 and 1.9905 uA (schematic operating point of the
+bias, feedback DAC and array alone, `signoff sim` on a private bench).

@@ -1,7 +1,7 @@
 # Whole-channel transient too slow
 
 **Failed.** The first whole-channel runs cost about 2 CPU-s per clock cycle at tt, against a budget
-of 0.3, so the 1015-cycle channel bench took over half an hour at one corner.
+of 0.3 (the count bench's first run on the schematic took 10 minutes for 290 cycles), so the 1015-cycle channel bench took over half an hour at one corner.
 
 **Cause.** About 810 MOSFETs are evaluated at every Newton iteration, some 800 iterations a cycle.
 The retime cell's four kit flip-flops alone were 104 of them, the IDAC steering cells carried an
