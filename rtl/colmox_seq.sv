@@ -2,8 +2,9 @@
 // After PD falls it raises BOOST for a few cycles and holds the integrator in reset, latching any
 // START edge that arrives meanwhile. A measurement then runs a binary search of the IDAC code (MSB
 // first, one integrate-and-compare step per bit), an incremental conversion that counts the
-// comparator's ones, or both, as MODE asks. The state moves on CLK rising edges, so every count
-// below is in rising edges; the analog controls follow on the falling edge.
+// comparator's ones, or both, as MODE asks. A search step that sees INT above VREF once its forced
+// cycles are over has rejected its bit and ends there. The state moves on CLK rising edges, so
+// every count below is in rising edges; the analog controls follow on the falling edge.
 module colmox_seq #(
   parameter int HOLD_CYCLES  = 13,
   parameter int BOOST_CYCLES = 4,
@@ -40,6 +41,7 @@ module colmox_seq #(
   logic [3:0]  hold_count;
   logic [12:0] cycle;
   logic [3:0]  step;
+  logic        rejected;
   logic [1:0]  mode_q;
   logic        len_q;
   logic [7:0]  code;
@@ -53,8 +55,13 @@ module colmox_seq #(
 
   // Search bookkeeping
   wire [7:0] tried = 8'h80 >> (step - 4'd1);
-  wire [7:0] kept  = bit_in ? code : (code & ~tried);
+  wire [7:0] kept  = (bit_in && !rejected) ? code : (code & ~tried);
+
   wire [7:0] next  = 8'h80 >> step;
+
+  // The first strobe after the forced cycles reaches bit_in two cycles after they end. Earlier
+  // strobes would also see what is left of the previous step on C_int after a weak reset.
+  wire judging = (cycle >= 13'(FORCE_CYCLES + 4)) && (cycle <= 13'(STEP_CYCLES - 1));
 
   assign idac = code;
 
@@ -70,6 +77,7 @@ module colmox_seq #(
       hold_count <= '0;
       cycle      <= '0;
       step       <= '0;
+      rejected   <= 1'b0;
       mode_q     <= '0;
       len_q      <= 1'b0;
       code       <= '0;
@@ -121,11 +129,20 @@ module colmox_seq #(
 
           // One step: 2 reset cycles, then integration with the source forced on for the first
           // FORCE_CYCLES. The decision strobed as the next step begins is read at its cycle 1.
+          // INT only rises further under a constant input, so a step that sees INT above VREF
+          // after its forced cycles ends at once with its bit rejected. That keeps INT off the
+          // rail, where the virtual ground would be lost and the sensor's capacitance charged.
           CAL: begin
             cycle <= cycle + 13'd1;
+            if (judging && !bit_in) begin
+              rejected <= 1'b1;
+              cycle    <= '0;
+              step     <= step + 4'd1;
+            end
             case (cycle)
               13'd0: rst_d <= 1'b1;
               13'd1: begin
+                rejected <= 1'b0;
                 if (step == 4'd0) code <= 8'h80;
                 else if (step < 4'd8) code <= kept | next;
                 else begin
@@ -189,7 +206,8 @@ module colmox_seq #(
           mode_q  <= mode;
           len_q   <= len;
           step    <= '0;
-          cycle   <= hold_ends ? 13'd1 : 13'd0;
+          rejected <= 1'b0;
+          cycle    <= hold_ends ? 13'd1 : 13'd0;
           if (mode == MODE_CONVERT || mode == 2'd3) begin
             code  <= icode;
             state <= CONV;
