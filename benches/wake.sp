@@ -7,7 +7,8 @@
 .include sensor.spice
 
 * 10 kOhm at VDAC code 12, a conversion with ICODE 150 requested as PD falls
-.param rbase=10e3 tpd=5u tstop=75u
+* the settled values come from the last 100 of at least 150 converting cycles
+.param rbase=10e3 tpd=5u tstop=180u
 vrst rst_n 0 pwl(0 {vddd} 0.1u {vddd} 0.11u 0 0.4u 0 0.41u {vddd})
 vpd pd_src 0 pwl(0 {vddd} {tpd} {vddd} {tpd+2n} 0)
 rpd pd_src pd 1k
@@ -32,7 +33,7 @@ set cells = ( xseg0 xseg1 xseg2 xseg3 xseg4 xseg5 xseg6 xseg7 xseg8 xseg9 xseg10
 foreach cell $cells
   save @m.xcore.xidac.{$cell}.xmout.msky130_fd_pr__nfet_01v8[id]
 end
-save v(sns_top) v(xcore.xint.rsti) v(pd) @m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(sns_top) v(xcore.xint.rsti) v(pd) v(fb_en) v(fb_src) v(bit) @m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcore.xint.xfb.xmsnk.msky130_fd_pr__nfet_01v8[id]
 run
 
@@ -43,6 +44,6 @@ foreach cell $cells
 end
 let source = abs(@m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id])
 let sink = abs(@m.xcore.xint.xfb.xmsnk.msky130_fd_pr__nfet_01v8[id])
-wrdata wake.data idac_out source sink v(sns_top) v(xcore.xint.rsti) v(pd)
+wrdata wake.data idac_out source sink v(sns_top) v(xcore.xint.rsti) v(pd) v(fb_en) v(fb_src) v(bit)
 .endc
 .end

@@ -119,33 +119,52 @@ def cycle_means(time, values, start: float, cycles: int):
     return np.array(means)
 
 
-def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, tail_cycles=20) -> dict:
+def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, tail_cycles=100,
+                 converting_cycles=150) -> dict:
     """Time from PD falling to the first strobe that sees settled currents and an open reset.
 
-    A decision is valid once every current into SNS_BOT is within 10 nA of its final value and
-    SNS_TOP within 0.1 mV, and once the integrator's reset has opened. A converting channel keeps
-    moving these by its own feedback, so each is taken as a mean over every clock cycle, and its
-    final value is the band of those means over the run's last cycles. Strobes fall on whole
-    clock periods.
+    A decision is valid once every current into SNS_BOT is within 10 nA of its settled value and
+    SNS_TOP within 0.1 mV, and once the integrator's reset has opened. The converting channel
+    moves these with its own feedback pattern, so each is taken as a mean over every clock cycle
+    and compared with the mean of the tail cycles whose feedback state was the same in both halves
+    (the decision before the CLK fall and the one after it). A cycle whose pair of states never
+    occurs in the tail, such as one in the reset, is compared with the whole tail's mean.
+    Strobes fall on whole clock periods.
     """
     time, columns = bitstream.read_wrdata(
-        run / "wake.data", ["idac", "source", "sink", "top", "reset", "pd"])
+        run / "wake.data", ["idac", "source", "sink", "top", "reset", "pd", "fb_en", "fb_src", "bit"])
     pd_fall = crossing(time, columns["pd"], 0.5 * columns["pd"].max(), rising=False)
     release = crossing(time, columns["reset"], 0.5 * columns["reset"].max(), rising=False,
                        after=pd_fall)
+    if (time[-1] - release) / CLOCK_PERIOD < converting_cycles:
+        raise PostError(f"the run converts for fewer than {converting_cycles} cycles after the reset opens")
 
     first = np.ceil(pd_fall / CLOCK_PERIOD) * CLOCK_PERIOD
     cycles = int(np.floor((time[-1] - first) / CLOCK_PERIOD))
-    if cycles <= tail_cycles + 2:
-        raise PostError("the run ends too soon after PD falls")
+    states = np.column_stack([
+        feedback_state_codes(time, columns, first + CLOCK_PERIOD / 4, cycles),
+        feedback_state_codes(time, columns, first + 3 * CLOCK_PERIOD / 4, cycles)])
+    tail_states = states[-tail_cycles:]
+
     settled_from = first
     for name, tolerance in (("idac", current_tolerance), ("source", current_tolerance),
                             ("sink", current_tolerance), ("top", voltage_tolerance)):
         means = cycle_means(time, columns[name], first, cycles)
         tail = means[-tail_cycles:]
-        off = (means < tail.min() - tolerance) | (means > tail.max() + tolerance)
-        if abs(tail[: tail_cycles // 2].mean() - tail[tail_cycles // 2:].mean()) > tolerance:
-            raise PostError(f"{name} has not settled by the end of the run")
+        halves_compared = 0
+        reference = np.full(cycles, tail.mean())
+        for pair in {tuple(row) for row in tail_states}:
+            in_tail = np.all(tail_states == pair, axis=1)
+            reference[np.all(states == pair, axis=1)] = tail[in_tail].mean()
+            early, late = in_tail[: tail_cycles // 2], in_tail[tail_cycles // 2:]
+            if early.sum() >= 5 and late.sum() >= 5:
+                halves_compared += 1
+                drift = tail[: tail_cycles // 2][early].mean() - tail[tail_cycles // 2:][late].mean()
+                if abs(drift) > tolerance:
+                    raise PostError(f"{name} has not settled by the end of the run")
+        if halves_compared == 0:
+            raise PostError("no feedback state recurs through the tail, so settling can't be judged")
+        off = np.abs(means - reference) > tolerance
         if off.any():
             last = np.nonzero(off)[0][-1]
             settled_from = max(settled_from, first + (last + 1) * CLOCK_PERIOD)
@@ -158,6 +177,16 @@ def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, t
         "settled_us": (settled_from - pd_fall) / 1e-6,
         "release_us": (release - pd_fall) / 1e-6,
     }
+
+
+def feedback_state_codes(time, columns, start: float, cycles: int):
+    """Feedback DAC state once a period from start: 2 sinks, 1 sources, 0 dumped."""
+    instants = start + CLOCK_PERIOD * np.arange(cycles)
+    high = {name: np.interp(instants, time, columns[name]) > 0.5 * columns[name].max()
+            for name in ("fb_en", "fb_src", "bit")}
+    sinking = high["fb_en"] & ~high["fb_src"] & high["bit"]
+    sourcing = high["fb_src"] | (high["fb_en"] & ~high["bit"])
+    return np.where(sinking, 2, np.where(sourcing, 1, 0))
 
 
 def crossing(time, values, level, rising: bool, after: float = -np.inf) -> float:

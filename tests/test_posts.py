@@ -155,17 +155,40 @@ def test_idac_reversed_sweep_fails(tmp_path):
         posts.idac_figures(tmp_path)
 
 
-def write_wake_run(run, idac_at=12.3e-6, top_at=9.0e-6, release_at=22.5e-6, pd_at=5.0e-6, stop=60e-6):
+def write_wake_run(run, idac_at=12.3e-6, top_at=9.0e-6, release_at=22.5e-6, pd_at=5.0e-6,
+                   stop=200e-6, follow=None, settling=None, pattern="100"):
+    """A run folder as the wake deck leaves it. The feedback follows a repeating decision pattern
+    from the CLK fall after the forced source cycle; follow maps a cycle's pair of feedback states
+    (2 sink, 1 source, 0 dumped) to an offset of the IDAC current in that cycle, and settling is
+    (amplitude, end) of an error on the IDAC current that lasts until end."""
     time = np.arange(0, stop, 5e-9)
-    ripple = 50e-9 * np.sin(2 * np.pi * time / 1e-6)
-    idac = np.where(time > idac_at, 15e-6, 0.0) + ripple
+    half = np.floor((time - 0.5e-6) / 0.5e-6).astype(int)
+    fall_index = np.floor((time - 0.5e-6) / 1e-6).astype(int)
+    release_fall = int(round((release_at - 0.5e-6) / 1e-6))
+    decision = np.array([int(c) for c in pattern])[np.mod(fall_index, len(pattern))]
+    fb_src = np.where(fall_index == release_fall, 1.8, 0.0)
+    fb_en = np.where(fall_index > release_fall, 1.8, 0.0)
+    bit = 1.8 * decision
+    state = np.where(fb_src > 0, 1, np.where(fb_en > 0, np.where(bit > 0, 2, 1), 0))
+
+    idac = np.where(time > idac_at, 15e-6, 0.0) + 50e-9 * np.sin(2 * np.pi * time / 1e-6)
+    if follow:
+        cycle = np.floor(time / 1e-6).astype(int)
+        state_at = lambda t: np.interp(t, time, state).round().astype(int)
+        for k in np.unique(cycle):
+            inside = cycle == k
+            pair = (state_at(k * 1e-6 + 0.25e-6), state_at(k * 1e-6 + 0.75e-6))
+            idac[inside] += follow.get(pair, 0.0)
+    if settling:
+        amplitude, until = settling
+        idac += np.where((time > idac_at) & (time < until), amplitude, 0.0)
     source = np.where(time > 8e-6, 2e-6, 0.0)
     sink = np.where(time > 7e-6, 2e-6, 0.0)
     top = np.where(time > top_at, 1.0466, 0.9) + 1e-3 * np.sin(2 * np.pi * time / 1e-6)
     reset = np.where((time > pd_at) & (time > release_at), 0.0, 1.8)
     pd = np.where(time < pd_at, 1.8, 0.0)
     columns = []
-    for values in (idac, source, sink, top, reset, pd):
+    for values in (idac, source, sink, top, reset, pd, fb_en, fb_src, bit):
         columns += [time, values]
     np.savetxt(run / "wake.data", np.column_stack(columns))
 
@@ -186,26 +209,46 @@ def test_wake_waits_for_the_last_current_in_either_order(tmp_path):
     assert late_idac["wakeup_us"] == late_top["wakeup_us"] == pytest.approx(27.0, abs=0.01)
 
 
-def test_wake_ignores_the_conversions_own_ripple(tmp_path):
-    write_wake_run(tmp_path)
-    data = np.loadtxt(tmp_path / "wake.data")
-    time = data[:, 0]
-    pattern = np.array([30e-9, -25e-9, 10e-9, -30e-9, 20e-9])
-    cycle = np.floor(time / 1e-6).astype(int)
-    data[:, 1] += np.where(time > 13e-6, pattern[cycle % len(pattern)], 0.0)
-    np.savetxt(tmp_path / "wake.data", data)
+FOLLOW = {(1, 1): 25e-9, (1, 2): -30e-9, (2, 1): 15e-9, (0, 1): -5e-9}
+
+
+def test_wake_ignores_the_decision_following_ripple(tmp_path):
+    write_wake_run(tmp_path, follow=FOLLOW)
     assert posts.wake_figures(tmp_path)["wakeup_us"] == pytest.approx(18.0, abs=0.01)
 
 
+def test_wake_sees_a_settling_error_inside_the_ripple(tmp_path):
+    # 15 nA is inside the ripple's 55 nA span but outside 10 nA of each state's own mean
+    write_wake_run(tmp_path, follow=FOLLOW, settling=(15e-9, 41.0e-6))
+    result = posts.wake_figures(tmp_path)
+    assert result["settled_us"] == pytest.approx(36.0, abs=0.01)
+    assert result["wakeup_us"] == pytest.approx(37.0, abs=0.01)
+    write_wake_run(tmp_path, follow=FOLLOW, settling=(-15e-9, 41.0e-6))
+    assert posts.wake_figures(tmp_path)["wakeup_us"] == pytest.approx(37.0, abs=0.01)
+
+
 def test_wake_never_settled_fails(tmp_path):
-    write_wake_run(tmp_path, idac_at=58.5e-6)
+    write_wake_run(tmp_path, settling=(40e-9, 150.5e-6))
     with pytest.raises(posts.PostError, match="not settled"):
+        posts.wake_figures(tmp_path)
+
+
+def test_wake_run_too_short_fails(tmp_path):
+    write_wake_run(tmp_path, stop=160e-6)
+    with pytest.raises(posts.PostError, match="150 cycles"):
+        posts.wake_figures(tmp_path)
+
+
+def test_wake_without_a_recurring_state_fails(tmp_path):
+    # the tail's first half only sinks and its second half only sources
+    write_wake_run(tmp_path, pattern="1" * 149 + "0" * 51)
+    with pytest.raises(posts.PostError, match="recurs"):
         posts.wake_figures(tmp_path)
 
 
 def test_wake_with_missing_column_fails(tmp_path):
     write_wake_run(tmp_path)
     data = np.loadtxt(tmp_path / "wake.data")
-    np.savetxt(tmp_path / "wake.data", data[:, :10])
+    np.savetxt(tmp_path / "wake.data", data[:, :16])
     with pytest.raises(BitstreamError, match="columns"):
         posts.wake_figures(tmp_path)
