@@ -57,8 +57,10 @@ let int_offset = abs(v(int) - 0.9)
 echo "op_gate_line_v = $&gate_line"
 echo "op_int_offset_v = $&int_offset"
 if (gate_line gt 0.5) & (gate_line lt 0.9) & (int_offset lt 0.1)
-  noise v(int) iin dec 20 1 10meg
+  noise v(int) iin dec 20 1 10meg 1
   setplot noise1
+  set filetype=ascii
+  write noise.raw
   let x = pi * frequency * 4096u
   let weight = (sin(x) / x)^2
   let density = inoise_spectrum^2 * weight
