@@ -4,7 +4,7 @@ export PDK ?= sky130A
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists setup test unit signoff run clean
+.PHONY: all netlists setup test unit signoff run clean mismatch crossings
 all: netlists
 
 # Python packages the benches' scripts and the tests import
@@ -44,6 +44,14 @@ unit:
 # The whole channel at the typical corner: calibrated code, both counts, resistance change
 run: setup all
 	signoff sim signoff/colmox.toml channel --corner tt
+
+# Records kept outside CI: calibration and count over 20 mismatch samples, and each block's
+# shortest bench at the crossings of the specification's ranges
+mismatch: setup all
+	python3 -m colmox.records mismatch
+
+crossings: setup all
+	python3 -m colmox.records crossings
 
 clean:
 	rm -rf build

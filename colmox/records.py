@@ -1,0 +1,125 @@
+"""Runs kept outside CI: the crossings of the specification's ranges and the mismatch calibration.
+
+Each runs `signoff sim`, which simulates and judges, and writes its printed lines, with the commit
+that made them, into a document under doc/.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from colmox.posts import figures
+
+ROOT = Path(__file__).resolve().parents[1]
+CROSSINGS = ["x_ss_cold", "x_ff_hot_low", "x_ff_cold_high", "x_ss_low_rc", "x_ff_high_rc"]
+BLOCK_BENCHES = {
+    "idac": "IDAC array, steering cells and decoder",
+    "ota": "integrator amplifier",
+    "vbuf": "VDAC buffer and string",
+    "pdown": "bias clamps in power-down",
+    "wake": "bias start-up and the converting channel",
+    "count": "feedback DAC, comparator, clocks and retiming",
+}
+MISMATCH_SAMPLES = 20
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def commit() -> str:
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def simulate(args, out: Path, jobs: int) -> list:
+    """signoff sim's printed lines; its own failures are kept, never dropped."""
+    command = ["signoff", "sim", *args, "--out", str(out), "-j", str(jobs)]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in (run.stdout + run.stderr).splitlines() if line.strip()]
+    if run.returncode != 0:
+        lines.append(f"signoff sim exited with {run.returncode}")
+    return [" ".join(command[:-4])] + lines
+
+
+def crossings(jobs: int, build: Path) -> str:
+    text = ["# Crossings of the specification's ranges", "",
+            "Each block's shortest bench, run once at the corners that cross the specification's "
+            "ranges, on the schematic. These runs are outside CI. The lines under each run are what "
+            "`signoff sim` printed, its figures and its verdict on every row that the bench feeds.",
+            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {commit()}.",
+            "", "| corner | process | supply | temperature | R and C |", "|---|---|---|---|---|",
+            "| x_ss_cold | ss | 1.62 V | -40 C | typical |",
+            "| x_ff_hot_low | ff | 1.62 V | 85 C | typical |",
+            "| x_ff_cold_high | ff | 1.98 V | -40 C | typical |",
+            "| x_ss_low_rc | ss | 1.62 V | -40 C | low |",
+            "| x_ff_high_rc | ff | 1.98 V | 85 C | high |", ""]
+    for bench, block in BLOCK_BENCHES.items():
+        text += [f"## {bench}: {block}", ""]
+        for corner in CROSSINGS:
+            lines = simulate(["benches/crossings.toml", bench, "--corner", corner],
+                             build / f"{corner}_{bench}", jobs)
+            text += ["```", *lines, "```", ""]
+    return "\n".join(text)
+
+
+def sample_figures(folder: Path) -> dict:
+    log = folder / "run.log"
+    if not log.exists():
+        raise RecordError(f"{folder}: no run log")
+    return figures(log)
+
+
+def mismatch(jobs: int, build: Path) -> str:
+    calib = simulate(["signoff/colmox.toml", "calib", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES),
+                      "--at", "rbase=10e3,320e3"], build / "calib", jobs)
+    count = simulate(["signoff/colmox.toml", "count", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES)],
+                     build / "count", jobs)
+
+    rows = ["| sample | code, 10 kOhm | residual, 10 kOhm | code, 320 kOhm | residual, 320 kOhm | count |",
+            "|---|---|---|---|---|---|"]
+    for sample in range(1, MISMATCH_SAMPLES + 1):
+        cells = [str(sample)]
+        for rbase in ("10000.0", "320000.0"):
+            folder = build / "calib" / "spec" / "calib" / f"tt_rbase_{rbase}_sample_{sample}"
+            found = sample_figures(folder) if (folder / "run.log").exists() else {}
+            cells += [f"{found['cal_code']:.0f}" if "cal_code" in found else "no result",
+                      f"{found['residual_na']:.1f} nA" if "residual_na" in found else "no result"]
+        folder = build / "count" / "spec" / "count" / f"tt_sample_{sample}"
+        found = sample_figures(folder) if (folder / "run.log").exists() else {}
+        ones = found.get("ones")
+        cells.append(f"{ones:.0f}" if ones is not None else "no result")
+        rows.append("| " + " | ".join(cells) + " |")
+
+    text = ["# Calibration and count over mismatch", "",
+            f"The calib bench at 10 kOhm and 320 kOhm and the count bench, each over {MISMATCH_SAMPLES} "
+            "fixed-seed mismatch samples at tt, on the schematic. These runs are outside CI. A run that "
+            "gave no figure says so in the table, and its cause is in the printed lines below it.",
+            "", f"Made by `make mismatch` (`python3 -m colmox.records mismatch`) on commit {commit()}.",
+            "", *rows, "", "## What signoff sim printed", "", "```", *calib, "```", "", "```", *count, "```", ""]
+    return "\n".join(text)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m colmox.records")
+    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    args = parser.parse_args(argv)
+    build = ROOT / "build" / args.record
+    try:
+        text = crossings(args.jobs, build) if args.record == "crossings" else mismatch(args.jobs, build)
+    except (RecordError, OSError, subprocess.CalledProcessError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    (ROOT / "doc" / f"{args.record}.md").write_text(text)
+    print(f"wrote doc/{args.record}.md")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
