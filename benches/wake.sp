@@ -27,6 +27,10 @@ vvc2 vcode2 0 {vdd}
 vvc1 vcode1 0 0
 vvc0 vcode0 0 0
 
+* Device bypass holds a device's currents while its voltages move less than the tolerance, which is
+* 15 nA of the IDAC's 15 uA, and shows as a cycle-to-cycle wander of that size, so it is off here.
+.option bypass=0
+
 .tran 50n {tstop} 0 50n
 .control
 set cells = ( xseg0 xseg1 xseg2 xseg3 xseg4 xseg5 xseg6 xseg7 xseg8 xseg9 xseg10 xseg11 xseg12 xseg13 xseg14 xbin3 xbin2 xbin1 xbin0 )

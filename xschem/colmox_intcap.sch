@@ -48,7 +48,7 @@ C {lab_pin.sym} 1000 30 0 1 {name=l22 lab=BOT}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 200 0 0 {name=C12 model=cap_mim_m3_2 W=28.72 L=28.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 1 {name=l23 lab=BOT}
 C {lab_pin.sym} 1000 230 0 1 {name=l24 lab=TOP}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M1 L=0.3 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -56,8 +56,8 @@ C {lab_pin.sym} -20 500 0 0 {name=l25 lab=RST}
 C {lab_pin.sym} 20 470 0 1 {name=l26 lab=BOT}
 C {lab_pin.sym} 20 530 0 1 {name=l27 lab=TOP}
 C {lab_pin.sym} 20 500 0 1 {name=l28 lab=well}
-T {W=2.5 L=0.3 in a p-well of its own (deep n-well): 19 kOhm at ss_cold, 3.5 fC} 60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M2 L=0.3 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {low threshold, W=4 L=0.15 in a p-well of its own (deep n-well): INT must return from a rail within the 2 reset cycles at ss_cold, about 2.5 fC} 60 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,9 +85,9 @@ C {lab_pin.sym} 620 670 0 1 {name=l38 lab=well}
 C {lab_pin.sym} 620 730 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 620 700 0 1 {name=l40 lab=VSSA}
 T {minimum, only the well moves} 660 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M5 L=0.3 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M5 L=0.35 W=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l41 lab=RSTB}
 C {lab_pin.sym} 20 930 0 1 {name=l42 lab=BOT}
 C {lab_pin.sym} 20 870 0 1 {name=l43 lab=TOP}
 C {lab_pin.sym} 20 900 0 1 {name=l44 lab=VDDA}
-T {PMOS half of the reset: the NMOS alone took more than the 2 reset cycles to pull INT down from 1.6 V at ss_cold} -20 960 0 0 0.2 0.2 {}
+T {PMOS half of the reset, low threshold: conducts where the NMOS is weakest, INT near the top rail} -20 960 0 0 0.2 0.2 {}
