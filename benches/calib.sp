@@ -63,8 +63,9 @@ meas tran i_sensor avg i(vsense) from=$&t_from to=$&t_to
 meas tran i_idac avg idac_out from=$&t_from to=$&t_to
 let residual_na = abs(i_sensor - i_idac) * 1e9
 
-* each step's trial code and decision, and SNS_BOT as its integration begins against SNS_BOT in
-* the final reset; a step's decision shows in the next step's code
+* each step's trial code and decision, and SNS_BOT just before its reset opens (the forced source
+* starts at that edge) against SNS_BOT in the final reset; a step's decision shows in the next
+* step's code
 let sns_bot_offset = v(sns_bot) - v(vref)
 meas tran settled avg sns_bot_offset from=$&t_from to=$&t_to
 let sns_bot_start_mv = 0
@@ -85,7 +86,8 @@ foreach step 1 2 3 4 5 6 7 8
   end
   let tried = 2^(8 - $step)
   let kept = floor(next_code / tried) - 2 * floor(next_code / (2 * tried))
-  meas tran start_offset find sns_bot_offset at=$&t_open
+  let t_start = t_open - 50n
+  meas tran start_offset find sns_bot_offset at=$&t_start
   let start_mv = (start_offset - settled) * 1e3
   let worse = abs(start_mv) gt sns_bot_start_mv
   let sns_bot_start_mv = sns_bot_start_mv + worse * (abs(start_mv) - sns_bot_start_mv)
