@@ -33,6 +33,23 @@ $(COSIM): $(RTL)
 	@test -f build/cosim/obj/.so || { tail -20 build/cosim/obj/vlnggen.log; exit 1; }
 	mv build/cosim/obj/.so $@
 
+# IDAC unit array, drawn by Magic; the script writes no GDS when Magic's DRC finds errors
+ARRAY_GDS := build/layout/colmox_idac_array.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout: $(ARRAY_GDS)
+all: layout
+
+$(ARRAY_GDS): layout/colmox_idac_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@grep "DRC errors" build/layout/magic.log
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# Picture of the array for the documents, from the GDS
+doc/colmox_idac_array.png: $(ARRAY_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # Unit tests, then every bench at every corner through the project's sign-off
 test: setup all
 	python3 -m pytest -q tests
