@@ -28,6 +28,5 @@ xbin0 VDDA VSSA VCN D0 B0 OUT colmox_idac_switch
 
 * wire loads: 2 fF + 0.1 fF/um
 cw_out OUT VSSA 32f
-cw_vgn VGN VSSA 42f
 cw_vcn VCN VSSA 22f
 .ends colmox_idac
