@@ -53,8 +53,25 @@ def array_figures(run: Path) -> dict:
     return result
 
 
+def unit_figures(run: Path, sizes=("a", "b", "c"), fingers: int = 16) -> dict:
+    """Relative spread of each size's single fingers within one mismatch sample, in percent."""
+    found = figures(run / "run.log")
+    result = {}
+    for size in sizes:
+        current = np.array(need(found, *(f"unit_{size}{k}" for k in range(fingers))))
+        if np.any(current <= 0):
+            raise PostError(f"a finger of size {size} does not sink current")
+        result[f"spread_{size}_pct"] = 100 * float(np.std(current, ddof=1) / np.mean(current))
+        result[f"unit_{size}_na"] = 1e9 * float(np.mean(current))
+    return result
+
+
+POSTS = {"array": array_figures, "unit": unit_figures}
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m colmox.array")
+    parser.add_argument("bench", choices=sorted(POSTS))
     parser.add_argument("--run", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     run = Path(args.run or os.environ.get("SIGNOFF_DIR", ""))
@@ -62,7 +79,7 @@ def main(argv=None) -> int:
         print("error: no run folder", file=sys.stderr)
         return 1
     try:
-        result = array_figures(run)
+        result = POSTS[args.bench](run)
     except (PostError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

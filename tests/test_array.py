@@ -91,8 +91,34 @@ def test_wrong_segment_count_fails():
 
 
 def test_main(tmp_path, capsys):
-    assert array.main(["--run", str(run_with(tmp_path, "array_ideal.log"))]) == 0
+    assert array.main(["array", "--run", str(run_with(tmp_path, "array_ideal.log"))]) == 0
     assert "lsb_na = 100\n" in capsys.readouterr().out
-    assert array.main(["--run", str(tmp_path / "none")]) == 1
+    assert array.main(["array", "--run", str(tmp_path / "none")]) == 1
     (tmp_path / "run.log").write_text("")
-    assert array.main(["--run", str(tmp_path)]) == 1
+    assert array.main(["array", "--run", str(tmp_path)]) == 1
+
+
+def write_unit_log(run, first, second):
+    lines = [f"unit_a{k} = {value:.6e}" for k, value in enumerate(first)]
+    lines += [f"unit_b{k} = {value:.6e}" for k, value in enumerate(second)]
+    (run / "run.log").write_text("No. of Data Rows : 1\n" + "\n".join(lines) + "\ncgg_a_ff = 21.0\n")
+
+
+def test_unit_spread(tmp_path):
+    # eight fingers 2 % high and eight 2 % low: the spread is 2 % times sqrt(16/15)
+    first = UNIT * np.array([1.02, 0.98] * 8)
+    second = UNIT * np.array([1.05, 0.95] * 8)
+    write_unit_log(tmp_path, first, second)
+    result = array.unit_figures(tmp_path, sizes=("a", "b"))
+    assert result["spread_a_pct"] == pytest.approx(2 * np.sqrt(16 / 15), rel=1e-4)
+    assert result["spread_b_pct"] == pytest.approx(5 * np.sqrt(16 / 15), rel=1e-4)
+    assert result["unit_a_na"] == pytest.approx(100, rel=1e-5)
+
+
+def test_unit_missing_or_reversed_fails(tmp_path):
+    write_unit_log(tmp_path, [UNIT] * 15, [UNIT] * 16)
+    with pytest.raises(PostError):
+        array.unit_figures(tmp_path, sizes=("a", "b"))
+    write_unit_log(tmp_path, [UNIT] * 16, [-UNIT] * 16)
+    with pytest.raises(PostError):
+        array.unit_figures(tmp_path, sizes=("a", "b"))
