@@ -177,12 +177,13 @@ echo unit_c12 = $&i(vc12)
 echo unit_c13 = $&i(vc13)
 echo unit_c14 = $&i(vc14)
 echo unit_c15 = $&i(vc15)
+* the test source drives the gate, so its own current reads negative
 ac lin 1 10k 10k
-let cgg_a = 1e15 * imag(i(vaca)) / (2 * pi * 10e3)
+let cgg_a = -1e15 * imag(i(vaca)) / (2 * pi * 10e3)
 echo cgg_a_ff = $&cgg_a
-let cgg_b = 1e15 * imag(i(vacb)) / (2 * pi * 10e3)
+let cgg_b = -1e15 * imag(i(vacb)) / (2 * pi * 10e3)
 echo cgg_b_ff = $&cgg_b
-let cgg_c = 1e15 * imag(i(vacc)) / (2 * pi * 10e3)
+let cgg_c = -1e15 * imag(i(vacc)) / (2 * pi * 10e3)
 echo cgg_c_ff = $&cgg_c
 .endc
 .end
