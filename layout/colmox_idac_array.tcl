@@ -7,7 +7,9 @@ set out build/layout/colmox_idac_array.gds
 set width 0.62
 set length 9.92
 
-# Pitches in um
+# Offsets below follow the generator's finger, centred on its origin: diffusion from y = -0.465 to
+# 0.155, source and drain metal1 at x = -5.22 to -4.99 and 4.99 to 5.22, gate contact metal1 from
+# y = 0.315 to 0.545. Pitches in um.
 set pitch_x 11.0
 set pitch_y 2.6
 
@@ -74,6 +76,7 @@ proc place {cell x y} {
     getcell $cell
 }
 
+# getcell aligns a cell's lower-left corner, not its origin, with the box, so keep that corner
 proc finish {cell} {
     global origin
     select top cell

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Unit source: one 0.62 x 9.92 um finger carries 100 nA at VGN. W/L stays 1/16 as in the bias cell's copies, so VGN does not move. The area is the largest that keeps VGN near 8.5 pF (32 fF a finger at tt), and gives 2.6 % per finger at tt and 2.9 % at ss_cold. Each device is one instance with nf unit fingers, so ratios hold and mismatch follows area.} -200 -320 0 0 0.3 0.3 {}
+T {Unit source: one 0.62 x 9.92 um finger carries 100 nA at VGN. W/L stays 1/16 as in the bias cell's copies, so VGN does not move. This is the largest area that keeps the drawn array's gate line under 10 pF (9.8 pF extracted), and it spreads by 2.65 % at tt and 3.03 % at ss_cold. Each device is one instance with nf unit fingers, so ratios hold and mismatch follows area.} -200 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VSSA}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=VGN}
 C {iopin.sym} -300 -160 0 0 {name=p3 lab=T0}
