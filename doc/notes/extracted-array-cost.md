@@ -1,0 +1,14 @@
+# Extracted IDAC array slows every bench that holds it
+
+**Failed.** With the drawn array in place of its schematic, one nominal run of the IDAC sweep took
+85.8 CPU-s against 33.3, and the wake bench at tt 153 CPU-s against 92 (user time of `signoff sim
+signoff/colmox.toml idac --corner tt --samples 0` and `... wake --corner tt`, each with and without
+`--schematic`). The 20-sample IDAC rows took 34 CPU-minutes on the extracted array. The plan's
+whole CI budget is 75 CPU-minutes.
+
+**Cause.** The extraction has one device a finger, 369 of them with the dummy ring, where the
+schematic has 23 devices, one a segment. The dummies carry no current but are evaluated at every
+iteration like the rest.
+
+**Fix.** None yet. The array's layout and rows are unchanged by this; the cost is left for the CI
+budget's owner, with these figures.
