@@ -44,7 +44,7 @@ def linearity(current) -> dict:
 
 def array_figures(run: Path) -> dict:
     found = figures(run / "run.log")
-    # ngspice gives a source's current into its positive node, so a sink reads negative
+    # ngspice counts current into a source's positive terminal, so the source feeding a sink reads negative
     sinks = -np.array(need(found, *THERMOMETER, *BINARY))
     if np.any(sinks <= 0):
         raise PostError("a segment does not sink current")
