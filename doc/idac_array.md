@@ -135,8 +135,11 @@ the schematic of the same finger. Each sample draws its own mismatch for every d
 extracted array has one device a finger where the schematic has one a segment, so the two sets of
 draws differ.
 
-The extracted array costs simulation time. One nominal run of the IDAC sweep took 85.8 CPU-s
-against 33.3 with the schematic, and the wake bench at tt 153 CPU-s against 92 (user time of
-`signoff sim`, almost all of it ngspice). The 104 dummies are evaluated like every other device.
+The extracted array costs simulation time. The channel bench at tt took 1.57 CPU-s a clock cycle
+against 1.09 with the schematic (its own cpu_s_per_cycle, ngspice's CPU time over 1014 cycles).
+One nominal run of the IDAC sweep took 85.8 CPU-s against 33.3, and the wake bench at tt 153 CPU-s
+against 92 (user time of `signoff sim`, almost all of it ngspice). The 104 dummies are evaluated like every other device.
 The wake bench's own figures did not move: 50.0 us to the first valid decision and 17.5 us to the
-reset's opening at tt, with either array.
+reset's opening at tt, with either array. In the channel bench at tt the extracted array gave
+code 146, counts 130 and 233 and an error of 1.05 counts (at most 2), and the schematic of the same
+finger code 147, counts 123 and 227 and 0.03 counts.

@@ -1,9 +1,11 @@
 # Extracted IDAC array slows every bench that holds it
 
-**Failed.** With the drawn array in place of its schematic, one nominal run of the IDAC sweep took
-85.8 CPU-s against 33.3, and the wake bench at tt 153 CPU-s against 92 (user time of `signoff sim
-signoff/colmox.toml idac --corner tt --samples 0` and `... wake --corner tt`, each with and without
-`--schematic`). The 20-sample IDAC rows took 34 CPU-minutes on the extracted array. The plan's
+**Failed.** With the drawn array in place of its schematic, the channel bench at tt cost 1.57
+CPU-s a clock cycle against 1.09 (its cpu_s_per_cycle, `signoff sim signoff/colmox.toml channel
+--corner tt` with and without `--schematic`), against the plan's 0.3. One nominal run of the IDAC
+sweep took 85.8 CPU-s against 33.3, and the wake bench at tt 153 CPU-s against 92 (user time of
+`signoff sim signoff/colmox.toml idac --corner tt --samples 0` and `... wake --corner tt`, each
+with and without `--schematic`). The 20-sample IDAC rows took 34 CPU-minutes on the extracted array. The plan's
 whole CI budget is 75 CPU-minutes.
 
 **Cause.** The extraction has one device a finger, 369 of them with the dummy ring, where the
