@@ -5,12 +5,12 @@ CPU-s a clock cycle against 1.09 (its cpu_s_per_cycle, `signoff sim signoff/colm
 --corner tt` with and without `--schematic`), against the plan's 0.3. One nominal run of the IDAC
 sweep took 85.8 CPU-s against 33.3, and the wake bench at tt 153 CPU-s against 92 (user time of
 `signoff sim signoff/colmox.toml idac --corner tt --samples 0` and `... wake --corner tt`, each
-with and without `--schematic`). The 20-sample IDAC rows took 34 CPU-minutes on the extracted array. The plan's
-whole CI budget is 75 CPU-minutes.
+with and without `--schematic`). The 20-sample IDAC rows took 34 CPU-minutes on the extracted
+array. The plan's whole CI budget is 75 CPU-minutes.
 
 **Cause.** The extraction has one device a finger, 369 of them with the dummy ring, where the
 schematic has 23 devices, one a segment. The dummies carry no current but are evaluated at every
 iteration like the rest.
 
-**Fix.** None yet. The array's layout and rows are unchanged by this; the cost is left for the CI
-budget's owner, with these figures.
+**Fix.** None yet. The array's layout and rows do not depend on it, and the cost stands against
+the CI budget with these figures.
