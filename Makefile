@@ -53,6 +53,7 @@ doc/colmox_idac_array.png: $(ARRAY_GDS) layout/plot.py
 # Unit tests, then every bench at every corner through the project's sign-off
 test: setup all
 	python3 -m pytest -q tests
+	signoff run signoff/colmox_idac_array.toml
 	signoff run signoff/colmox.toml
 
 unit:

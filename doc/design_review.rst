@@ -3,9 +3,14 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and read only the
 specification, the plan and its limits. A second reading of the plan and the specification raised
-two more cases about wake-up and START. Every case below held for the plan as it then stood, and
-the plan or the design now carries its fix. No limit was eased. The last column names what in this
-project covers the case; a test that does not exist yet says so.
+two more cases about wake-up and START (S1 and S2). The first transistor-level cut was reviewed
+again, by reading its netlists and benches and running its CI on a clean clone, and the revised
+plan by one more reviewer (cases 10 to 19). Every case below held for the plan or the design as it
+then stood, and the plan or the design now carries its fix. No limit was eased. The last column
+names what in this project covers the case; a test that does not exist yet says so.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +91,7 @@ project covers the case; a test that does not exist yet says so.
      - 54 integration cycles with the first 2 forcing the source (threshold near -74 nA), and an
        offset budget of 15 mV (3 sigma).
      - Row ``residual``. The 20-sample mismatch calibration at 10 kOhm is not built yet.
-   * - 10
+   * - S1
      - The 24-cycle reset hold after PD falls plus a conversion's 2 reset cycles put the first
        decision that depends on the input near 27 us, against a 20 us limit, while a wake bench
        that ignored the sequencer read about 15 us.
@@ -96,7 +101,7 @@ project covers the case; a test that does not exist yet says so.
        the sequencer and times the first strobe after both the settling and the reset's release.
      - ``wake`` bench, rows ``wakeup`` and ``reset_release`` (the project's own, at most 18 us);
        ``tests/rtl/seq_wake_tb.sv`` checks the release time for nine phases of PD against CLK.
-   * - 11
+   * - S2
      - START was ignored during the hold, so a user who pulsed PD and raised START 10 us later got
        no measurement, while DONE still showed the previous result.
      - moderate
@@ -104,3 +109,93 @@ project covers the case; a test that does not exist yet says so.
        the hold ends.
      - ``tests/rtl/seq_wake_tb.sv`` starts with DONE high and raises START 10 us after PD falls;
        the ``seqwake`` bench runs it in CI as the project's own row ``start_during_hold``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 10
+     - CI cost. 175 CPU-minutes and 35 minutes on 8 cores; the channel bench cost 1.1 to 1.2 CPU-s
+       a clock cycle, the nine calib runs 43 % of the whole. A 2-core machine would need about 90
+       of CI's 120 minutes before the agree bench, the extracted array and more faults.
+     - serious
+     - The netlist and the stimulus were simplified (see the note on simulation cost), the
+       calibration's rejected steps end early, and every transient bench keeps to what its row
+       needs.
+     - The channel bench prints ``cpu_s_per_cycle``; ``.ci/run`` prints the CPU time of everything
+       it ran, and the README quotes both.
+   * - 11
+     - The wake-up row read 49 us at tt though the reset opened at 17.5 us, because the IDAC's cycle
+       means wandered by 10 to 28 nA with the feedback pattern and a 20-cycle tail band missed part
+       of that range.
+     - serious
+     - Each cycle mean is compared with the mean of the tail cycles that share its pair of feedback
+       states. The wander itself came from device bypass, not from the circuit (see the note on the
+       IDAC wander); the decks that measure currents to nanoamps turn bypass off.
+     - ``wake`` bench, row ``wakeup``; the channel bench prints ``idac_wander_na`` as the project's
+       own row ``idac_wander`` (at most 10 nA at tt).
+   * - 12
+     - The 256-cycle count of 1.000 uA read 191 at tt, on the edge of 192 +/- 1.
+     - moderate
+     - The charge of each feedback cycle was traced (see the note on the count's balance). The
+       drift came from device bypass, and the count deck turns it off.
+     - ``count`` bench prints ``source_ua`` and ``sink_ua``; rows ``count_tt`` and ``count``.
+   * - 13
+     - The residual at ss_cold and 320 kOhm read 100.3 nA with code 15 where 16 leaves 2 nA.
+     - moderate
+     - The calib bench prints every step's trial code, its decision and SNS_BOT before its reset
+       opens. A rejected step ends at the first strobe after its forced cycles that sees INT above
+       VREF, and the reset switch moved to low-threshold devices so that C_int empties within the
+       2 reset cycles at ss_cold (see the note on the reset residue).
+     - ``calib`` bench, row ``residual`` at every corner; ``tests/rtl/seq_cal_tb.sv`` checks the
+       search, the early end and a slow reset in Icarus; ``make mismatch`` records 20 samples.
+   * - 14
+     - The integrator's reset NMOS switches its own body, which needs an isolated p-well in deep
+       n-well once drawn; the schematic has none of those junctions.
+     - minor
+     - Stated beside the device in ``colmox_intcap``.
+     - None yet: the cell is not drawn.
+   * - 15
+     - The CPU budget could not close with the first cut's cycles, faults rerunning long rows and
+       the extracted array's extra devices.
+     - serious
+     - As case 10, and the planted faults aim at short benches. The extracted array's cost is
+       measured on the wake bench (see the IDAC array document).
+     - ``.ci/run``'s CPU time.
+   * - 16
+     - The 20-cycle wake-up band was loose enough to pass a 1 mV settling error of SNS_TOP.
+     - serious
+     - As case 11: each cycle is compared with the tail cycles that share its two feedback states,
+       over the last 100 of at least 150 converting cycles, with the 10 nA and 0.1 mV tolerances.
+     - ``wake`` bench, row ``wakeup`` at every corner; ``tests/test_posts.py`` holds a 15 nA
+       settling error inside a 55 nA decision-following ripple and finds it.
+   * - 17
+     - An agree bench with a bench current source and the IDAC off would not see the errors that
+       follow the decision.
+     - serious
+     - The channel bench prints the parts of SNS_TOP and of the IDAC current that follow the
+       decision (``top_follow_uv``, ``idac_follow_na``) for the model to carry.
+     - None yet: the model and its agree bench are not built.
+   * - 18
+     - The rejected code-32 step at 320 kOhm rails INT, the virtual ground is lost, and the sensor's
+       20 pF is charged through SNS_BOT.
+     - serious
+     - As case 13. SNS_BOT before each reset opens is printed; steps whose trial code leaves
+       microamps start tens of millivolts from VREF, because SNS_BOT sits at VREF less the input
+       over the OTA's gm while the OTA carries that current, in the reset and in the integration
+       alike (see the note on SNS_BOT at a step's start).
+     - ``calib`` bench prints ``sns_bot_start_mv`` and each step's value; row ``residual``.
+   * - 19
+     - The schematic's IDAC DNL of 0.41 LSB left little margin for the drawn array.
+     - moderate
+     - The finger was sized from one unit's measured mismatch (see the IDAC array document).
+     - Rows ``idac_dnl`` and ``idac_inl`` on the extracted array, ``array_dnl`` and ``array_inl``
+       in the array's own configuration.
