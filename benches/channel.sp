@@ -37,7 +37,11 @@ aicode0 d_idac0 d_icode0 hold
 .meas tran rbase_ohm param='rbase'
 .meas tran gas param='gas_share'
 .control
-save v(done) v(sns_top) v(sns_bot) v(xcore.int)
+set cells = ( xseg0 xseg1 xseg2 xseg3 xseg4 xseg5 xseg6 xseg7 xseg8 xseg9 xseg10 xseg11 xseg12 xseg13 xseg14 xbin3 xbin2 xbin1 xbin0 )
+foreach cell $cells
+  save @m.xcore.xidac.{$cell}.xmout.msky130_fd_pr__nfet_01v8[id]
+end
+save v(done) v(sns_top) v(sns_bot) v(xcore.int) v(fb_src) v(xcore.xint.snk_out)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 + v(count9) v(count10) v(count11) v(count12)
 + v(idac0) v(idac1) v(idac2) v(idac3) v(idac4) v(idac5) v(idac6) v(idac7)
@@ -78,5 +82,17 @@ meas tran int_min1 min v(xcore.int) from=$&t_from1 to=$&t_done1
 meas tran int_max1 max v(xcore.int) from=$&t_from1 to=$&t_done1
 meas tran int_min2 min v(xcore.int) from=$&t_from2 to=$&t_done2
 meas tran int_max2 max v(xcore.int) from=$&t_from2 to=$&t_done2
+
+* the first conversion's forced source cycle opens its feedback at the next CLK fall
+meas tran t_src1 when v(fb_src)=0.9 rise=last from=0 to=$&t_done1
+let fb_start1 = (floor(t_src1/1u) + 0.5)*1u
+echo "fb_start1 = $&fb_start1"
+
+* IDAC output and SNS_TOP against the feedback state, for colmox.posts
+let idac_out = 0
+foreach cell $cells
+  let idac_out = idac_out + @m.xcore.xidac.{$cell}.xmout.msky130_fd_pr__nfet_01v8[id]
+end
+wrdata channel.data v(xcore.xint.snk_out) v(sns_top) idac_out
 .endc
 .end

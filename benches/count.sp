@@ -31,6 +31,7 @@ cin sns_bot 0 1p
 .tran 50n 290u 0 50n
 .control
 save v(done) v(fb_src) v(xcore.xint.snk_out) v(xcore.xint.xfb.xp) v(xcore.xint.xfb.xn)
++ @m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xint.xfb.xmsnk.msky130_fd_pr__nfet_01v8[id]
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 + v(count9) v(count10) v(count11) v(count12)
 run
@@ -47,6 +48,10 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12
   let seq_ones = seq_ones + (level gt 0.9) * 2^$b
 end
 echo "seq_ones = $&seq_ones"
-wrdata count.data v(xcore.xint.snk_out) v(xcore.xint.xfb.xp) v(xcore.xint.xfb.xn)
+
+* each feedback device by its total drain current
+let source = abs(@m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id])
+let sink = abs(@m.xcore.xint.xfb.xmsnk.msky130_fd_pr__nfet_01v8[id])
+wrdata count.data v(xcore.xint.snk_out) v(xcore.xint.xfb.xp) v(xcore.xint.xfb.xn) source sink
 .endc
 .end

@@ -39,13 +39,11 @@ def need(found: dict, *names):
 
 
 def count_figures(run: Path, cycles: int = 256) -> dict:
-    """Ones count of the feedback actually applied, and how far each steering node moves."""
+    """Ones count of the feedback actually applied, the feedback currents, and how far each
+    steering node moves."""
     (start,) = need(figures(run / "run.log"), "fb_start")
-    time, columns = bitstream.read_wrdata(run / "count.data", ["snk_out", "xp", "xn"])
-
-    # Each decision steers from a CLK fall for one period; read it a quarter period in.
-    levels = bitstream.sample(time, columns["snk_out"], start + CLOCK_PERIOD / 4, CLOCK_PERIOD,
-                              cycles, threshold=0.5)
+    time, columns = bitstream.read_wrdata(run / "count.data", ["snk_out", "xp", "xn", "source", "sink"])
+    levels = feedback_states(time, columns["snk_out"], start, cycles)
     bitstream.write(run / "bits.txt", levels, one="high")
     ones = bitstream.count_ones(run / "bits.txt", cycles, one="high")
 
@@ -58,14 +56,32 @@ def count_figures(run: Path, cycles: int = 256) -> dict:
     for node, on_state in (("xp", ~sinking), ("xn", sinking)):
         values = np.interp(instants, time, columns[node])
         result[f"{node}_move_mv"] = 1e3 * abs(values[on_state].mean() - values[~on_state].mean())
+
+    # Each device's total drain current over the conversion, whichever way it is steered
+    for name in ("source", "sink"):
+        means = cycle_means(time, columns[name], start, cycles)
+        result[f"{name}_ua"] = 1e6 * float(means.mean())
     return result
 
 
+def feedback_states(time, snk_out, start: float, cycles: int) -> str:
+    """Feedback state of each period from start, 1 where the DAC sinks.
+
+    Each decision steers from a CLK fall for one period; read it a quarter period in.
+    """
+    if start < time[0] or start + cycles * CLOCK_PERIOD > time[-1]:
+        raise PostError("the waveforms do not cover every period of the conversion")
+    return bitstream.sample(time, snk_out, start + CLOCK_PERIOD / 4, CLOCK_PERIOD, cycles,
+                            threshold=0.5)
+
+
 def channel_figures(run: Path, cycles: int = 256) -> dict:
-    """Count difference against the sensor's conductance step, and the run's cost."""
+    """Count difference against the sensor's conductance step, the first conversion's IDAC
+    wander and decision-following parts, and the run's cost."""
     found = figures(run / "run.log")
-    count1, count2, vsensor, rbase, gas, cal, sim_cycles, cpu = need(
-        found, "count1", "count2", "vsensor1", "rbase_ohm", "gas", "cal_code", "sim_cycles", "cpu_s")
+    count1, count2, vsensor, rbase, gas, cal, sim_cycles, cpu, start = need(
+        found, "count1", "count2", "vsensor1", "rbase_ohm", "gas", "cal_code", "sim_cycles", "cpu_s",
+        "fb_start1")
     int_values = need(found, "int_min1", "int_min2", "int_max1", "int_max2")
     if rbase <= 0 or sim_cycles <= 0:
         raise PostError("rbase_ohm and sim_cycles must be positive")
@@ -76,13 +92,36 @@ def channel_figures(run: Path, cycles: int = 256) -> dict:
     current2 = cal * IDAC_LSB + FULL_SCALE * count2 / cycles - FULL_SCALE / 2
     if current2 <= 0:
         raise PostError("the second conversion reads no sensor current")
-    return {
+    result = {
         "ideal_counts": ideal,
         "error_counts": abs(count2 - count1 - ideal),
         "dr_pct": 100 * (current1 / current2 - 1),
         "int_min": min(int_values[:2]),
         "int_max": max(int_values[2:]),
         "cpu_s_per_cycle": cpu / sim_cycles,
+    }
+    result.update(feedback_pattern_figures(run / "channel.data", start, cycles))
+    return result
+
+
+def feedback_pattern_figures(path: Path, start: float, cycles: int) -> dict:
+    """What the feedback pattern leaves on the IDAC current and SNS_TOP over one conversion.
+
+    The wander is the largest distance of an IDAC cycle mean from the conversion's mean. A
+    follow figure is the mean over the periods in which the feedback sinks less the mean over
+    those in which it sources, so a positive one rises with a sinking decision.
+    """
+    time, columns = bitstream.read_wrdata(path, ["snk_out", "top", "idac"])
+    sinking = np.array([level == "1" for level in feedback_states(time, columns["snk_out"], start,
+                                                                  cycles)])
+    if sinking.all() or not sinking.any():
+        raise PostError("the conversion never changed state, so the states can't be compared")
+    idac = cycle_means(time, columns["idac"], start, cycles)
+    top = cycle_means(time, columns["top"], start, cycles)
+    return {
+        "idac_wander_na": 1e9 * float(np.max(np.abs(idac - idac.mean()))),
+        "idac_follow_na": 1e9 * float(idac[sinking].mean() - idac[~sinking].mean()),
+        "top_follow_uv": 1e6 * float(top[sinking].mean() - top[~sinking].mean()),
     }
 
 

@@ -7,7 +7,8 @@ from colmox.bitstream import BitstreamError
 PERIOD = 1e-6
 
 
-def write_count_run(run, pattern, start=20.5e-6, xp_step=3e-3, xn_step=5e-3, log=True):
+def write_count_run(run, pattern, start=20.5e-6, xp_step=3e-3, xn_step=5e-3, source=2.006e-6,
+                    sink=1.997e-6, log=True):
     """A run folder as the count deck leaves it: levels change at CLK falls, 1 ns edges."""
     time = np.arange(0, start + (len(pattern) + 2) * PERIOD, 10e-9)
     index = np.clip(np.floor((time - start) / PERIOD).astype(int), -1, len(pattern))
@@ -15,7 +16,12 @@ def write_count_run(run, pattern, start=20.5e-6, xp_step=3e-3, xn_step=5e-3, log
     snk_out = 1.3 * bits
     xp = 1.40 + xp_step * (1 - bits)
     xn = 0.66 + xn_step * bits
-    columns = np.column_stack([time, snk_out, time, xp, time, xn])
+
+    # totals ripple with each switching but keep their mean
+    ripple = 20e-9 * np.sin(2 * np.pi * (time - start) / PERIOD)
+    source_total = source + ripple
+    sink_total = sink - ripple
+    columns = np.column_stack([time, snk_out, time, xp, time, xn, time, source_total, time, sink_total])
     np.savetxt(run / "count.data", columns)
     if log:
         (run / "run.log").write_text(f"junk line\nfb_start = {start:.6e}\nseq_ones = 0\n")
@@ -29,6 +35,23 @@ def test_count_known_pattern(tmp_path):
     assert result["xp_move_mv"] == pytest.approx(3.0, abs=0.05)
     assert result["xn_move_mv"] == pytest.approx(5.0, abs=0.05)
     assert (tmp_path / "bits.txt").exists()
+    assert result["source_ua"] == pytest.approx(2.006, abs=1e-4)
+    assert result["sink_ua"] == pytest.approx(1.997, abs=1e-4)
+
+
+def test_count_keeps_source_and_sink_apart(tmp_path):
+    write_count_run(tmp_path, "1101" * 64, source=1.990e-6, sink=2.012e-6)
+    result = posts.count_figures(tmp_path, cycles=256)
+    assert result["source_ua"] == pytest.approx(1.990, abs=1e-4)
+    assert result["sink_ua"] == pytest.approx(2.012, abs=1e-4)
+
+
+def test_count_without_feedback_currents_fails(tmp_path):
+    write_count_run(tmp_path, "1101" * 64)
+    data = np.loadtxt(tmp_path / "count.data")
+    np.savetxt(tmp_path / "count.data", data[:, :6])
+    with pytest.raises(BitstreamError, match="columns"):
+        posts.count_figures(tmp_path, cycles=256)
 
 
 def test_count_reads_the_period_after_the_fall(tmp_path):
@@ -46,11 +69,11 @@ def test_count_without_start_fails(tmp_path):
 
 def test_count_with_short_data_fails(tmp_path):
     write_count_run(tmp_path, "10" * 20)
-    with pytest.raises(BitstreamError):
+    with pytest.raises((BitstreamError, posts.PostError)):
         posts.count_figures(tmp_path, cycles=256)
 
 
-def channel_log(run, int_order=(0.70, 0.75, 1.05, 1.10), analysis=True):
+def channel_log(run, int_order=(0.70, 0.75, 1.05, 1.10), analysis=True, start=True):
     lines = [
         "count1 = 100", "count2 = 210", "vsensor1 = 0.15", "rbase_ohm = 1.000000e+04",
         "gas = 1.111111e-01", "cal_code = 144", "sim_cycles = 1000",
@@ -59,7 +82,30 @@ def channel_log(run, int_order=(0.70, 0.75, 1.05, 1.10), analysis=True):
     ]
     if analysis:
         lines.append("cpu_s = 250.0")
+    if start:
+        lines.append(f"fb_start1 = {CHANNEL_START:.6e}")
     (run / "run.log").write_text("\n".join(lines) + "\n")
+    write_channel_data(run)
+
+
+CHANNEL_START = 480.5e-6
+
+
+def write_channel_data(run, pattern="1101" * 64, idac_step=(3e-9, -5e-9), outlier=30e-9,
+                       top_step=(0.4e-3, -0.2e-3), stop=None):
+    """Channel waveforms: each feedback period holds the IDAC current and SNS_TOP at a level set
+    by its state, and period 100 (a sinking one) carries an extra IDAC excursion."""
+    stop = stop or CHANNEL_START + (len(pattern) + 3) * PERIOD
+    edges = CHANNEL_START + PERIOD * np.arange(-5, len(pattern) + 5)
+    time = np.concatenate([np.arange(CHANNEL_START - 5 * PERIOD, stop, 10e-9), edges - 1e-12, edges + 1e-12])
+    time = np.unique(time[time < stop])
+    index = np.floor((time - CHANNEL_START) / PERIOD).astype(int)
+    inside = (index >= 0) & (index < len(pattern))
+    bits = np.zeros(len(time), dtype=int)
+    bits[inside] = np.array([int(c) for c in pattern])[index[inside]]
+    idac = 15e-6 + np.where(bits == 1, idac_step[0], idac_step[1]) + np.where(index == 100, outlier, 0.0)
+    top = 1.05 + np.where(bits == 1, top_step[0], top_step[1])
+    np.savetxt(run / "channel.data", np.column_stack([time, 1.3 * bits, time, top, time, idac]))
 
 
 def test_channel_error_against_the_conductance_step(tmp_path):
@@ -73,6 +119,68 @@ def test_channel_error_against_the_conductance_step(tmp_path):
     current2 = 144 * 100e-9 + 4e-6 * 210 / 256 - 2e-6
     assert result["dr_pct"] == pytest.approx(100 * (current1 / current2 - 1))
     assert result["dr_pct"] < 0
+
+
+def test_channel_wander_and_follow(tmp_path):
+    channel_log(tmp_path)
+    result = posts.channel_figures(tmp_path)
+
+    # 192 sinking and 64 sourcing periods, +30 nA more in period 100
+    assert result["idac_wander_na"] == pytest.approx(3 + 30 - 286 / 256, abs=0.05)
+    assert result["idac_follow_na"] == pytest.approx(8 + 30 / 192, abs=0.05)
+    assert result["top_follow_uv"] == pytest.approx(600, abs=2)
+
+
+def test_channel_wander_takes_the_larger_side(tmp_path):
+    channel_log(tmp_path)
+    write_channel_data(tmp_path, outlier=-30e-9)
+    low = posts.channel_figures(tmp_path)
+    assert low["idac_wander_na"] == pytest.approx(30 - 3 + 226 / 256, abs=0.05)
+    write_channel_data(tmp_path, outlier=0.0, idac_step=(1e-9, -12e-9))
+    source_side = posts.channel_figures(tmp_path)
+    assert source_side["idac_wander_na"] == pytest.approx(12 + (192 - 768) / 256, abs=0.05)
+
+
+def test_channel_follow_signs(tmp_path):
+    channel_log(tmp_path)
+    write_channel_data(tmp_path, outlier=0.0, idac_step=(-4e-9, 6e-9), top_step=(-0.3e-3, 0.5e-3))
+    result = posts.channel_figures(tmp_path)
+    assert result["idac_follow_na"] == pytest.approx(-10, abs=0.05)
+    assert result["top_follow_uv"] == pytest.approx(-800, abs=2)
+
+
+def test_channel_without_feedback_start_fails(tmp_path):
+    channel_log(tmp_path, start=False)
+    with pytest.raises(posts.PostError, match="fb_start1"):
+        posts.channel_figures(tmp_path)
+
+
+def test_channel_without_waveforms_fails(tmp_path):
+    channel_log(tmp_path)
+    (tmp_path / "channel.data").unlink()
+    with pytest.raises(OSError):
+        posts.channel_figures(tmp_path)
+
+
+def test_channel_with_short_or_garbled_waveforms_fails(tmp_path):
+    channel_log(tmp_path)
+    write_channel_data(tmp_path, stop=CHANNEL_START + 200 * PERIOD)
+    with pytest.raises(posts.PostError, match="cover"):
+        posts.channel_figures(tmp_path)
+    data = np.loadtxt(tmp_path / "channel.data")
+    np.savetxt(tmp_path / "channel.data", data[:, :4])
+    with pytest.raises(BitstreamError, match="columns"):
+        posts.channel_figures(tmp_path)
+    (tmp_path / "channel.data").write_text("0 1 0 x\n")
+    with pytest.raises(BitstreamError):
+        posts.channel_figures(tmp_path)
+
+
+def test_channel_that_never_switches_fails(tmp_path):
+    channel_log(tmp_path)
+    write_channel_data(tmp_path, pattern="1" * 256)
+    with pytest.raises(posts.PostError, match="never changed"):
+        posts.channel_figures(tmp_path)
 
 
 def test_channel_int_range_in_both_orders(tmp_path):

@@ -66,7 +66,7 @@ C {lab_pin.sym} 20 670 0 1 {name=l30 lab=TOP}
 C {lab_pin.sym} 20 730 0 1 {name=l31 lab=TOP}
 C {lab_pin.sym} 20 700 0 1 {name=l32 lab=well}
 T {half-size dummy takes back charge from M1} 60 690 0 0 0.2 0.2 {}
-T {deep n-well under M1 to M3 ties to VDDA in the layout} -100 400 0 0 0.2 0.2 {}
+T {M1 switches its own body (well), so when drawn M1 to M3 need an isolated p-well in deep n-well, the deep n-well tied to VDDA. The schematic leaves out the junctions of that p-well and deep n-well.} -100 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
