@@ -33,6 +33,11 @@ aicode2 d_idac2 d_icode2 hold
 aicode1 d_idac1 d_icode1 hold
 aicode0 d_idac0 d_icode0 hold
 
+* Device bypass keeps a device's last currents while its voltages move less than the tolerance,
+* 0.1 % of the 2 uA feedback and 15 uA IDAC currents. That error drifts INT over a conversion and
+* moves the IDAC's cycle means by tens of nA, so this deck turns bypass off.
+.option bypass=0
+
 .tran 50n {tstop} 0 50n
 .meas tran rbase_ohm param='rbase'
 .meas tran gas param='gas_share'

@@ -28,6 +28,11 @@ iin vbench sns_bot 1u
 rin sns_bot 0 100g
 cin sns_bot 0 1p
 
+* Device bypass keeps a device's last currents while its voltages move less than the tolerance,
+* 0.1 % of the 2 uA feedback and 15 uA IDAC currents. That error drifts INT over a conversion and
+* moves the IDAC's cycle means by tens of nA, so this deck turns bypass off.
+.option bypass=0
+
 .tran 50n 290u 0 50n
 .control
 save v(done) v(fb_src) v(xcore.xint.snk_out) v(xcore.xint.xfb.xp) v(xcore.xint.xfb.xn)
