@@ -5,13 +5,14 @@
 157 cycles and then changed to 11111100, and INT ended 0.2 V below where it started, one count
 of charge on C_int.
 
-**Cause.** A slow drift of INT against a small margin. With input and feedback balanced exactly,
-a conversion of 1.000 uA settles into 1110, and the comparator sees INT at about +16, -7, -83 and
--34 mV from VREF at the four strobes. Those levels are not symmetric about the threshold because
-SNS_BOT sits at VREF plus I_net over the OTA's gm (917 mV while sourcing, 894 mV while sinking,
-about 5.9 kOhm), and INT moves with it. The -7 mV strobe after the source cycle is the one that
-flips first: a balance error of about 0.7 nA, held over the whole conversion, moves it across
-the threshold.
+**Cause.** A slow drift of INT, and where the conversion happens to end. With input and feedback
+balanced exactly, a conversion of 1.000 uA settles into 1110, and the comparator sees INT at
+about +16, -7, -83 and -34 mV from VREF at the four strobes. Those levels are not symmetric
+about the threshold because SNS_BOT sits at VREF plus I_net over the OTA's gm (917 mV while
+sourcing, 894 mV while sinking, about 5.9 kOhm), and INT moves with it. A drift of 7 mV moves the
+strobe after the source cycle across the threshold, and the loop changes to the longer pattern
+11111100, in which INT swings 0.2 V further. A conversion that ends in that pattern at the wrong
+phase leaves one count of charge on C_int.
 
 The charge that each feedback cycle delivers to SNS_BOT, from the output devices' drain currents
 (schematic, count deck at tt run by hand with more nodes saved, means over the 1110 cycles up to
@@ -35,7 +36,9 @@ does. With bypass off, the drift of 2.5 fC every four cycles comes from the two 
 charges to within 0.5 fC a cycle, but INT drifts faster, so the solver's own error (its tolerance
 is 0.1 % of each device's current) sits in the integration itself, and the pattern changes.
 
-**Fix.** The count deck sets `bypass=0`. The count is now 192 at tt, but its margin at exactly
-1.000 uA stays small: about 0.7 nA of balance error below and 1.1 nA above, which is 0.04 % of
-the feedback current, less than the devices' mismatch. Across mismatch and corners the count
-moves to 191 or 193 before anything is wrong, which the limits allow.
+**Fix.** The count deck sets `bypass=0`. The count bench then reads 192 at tt and ss_cold
+(schematic, `signoff sim` of the count bench on this branch). At tt the pattern stays 1110 to
+the end, and nothing needs centring beyond the solver: the two devices differ by 0.07 %, and each
+transition loses the same charge on either side. At ss_cold the sink is 0.45 % above the source,
+the pattern changes between 1110 and 11111100 three times during the conversion, and the count
+is still 192.
