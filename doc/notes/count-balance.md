@@ -36,9 +36,18 @@ does. With bypass off, the drift of 2.5 fC every four cycles comes from the two 
 charges to within 0.5 fC a cycle, but INT drifts faster, so the solver's own error (its tolerance
 is 0.1 % of each device's current) sits in the integration itself, and the pattern changes.
 
-**Fix.** The count deck sets `bypass=0`. The count bench then reads 192 at tt and ss_cold
-(schematic, `signoff sim` of the count bench on this branch). At tt the pattern stays 1110 to
-the end, and nothing needs centring beyond the solver: the two devices differ by 0.07 %, and each
-transition loses the same charge on either side. At ss_cold the sink is 0.45 % above the source,
-the pattern changes between 1110 and 11111100 three times during the conversion, and the count
-is still 192.
+**Fix.** The count deck sets `bypass=0`. At tt the pattern then stays 1110 to the end, and
+nothing needs centring beyond the solver: the two devices differ by 0.07 %, and each transition
+loses the same charge on either side. Across corners the two currents part by up to 1 %, which
+moves the count that their ratio alone gives, N (1 uA + I_source) / (I_source + I_sink), by about
+half a count either way:
+
+| corner | source | sink | count from the currents | ones |
+|---|---|---|---|---|
+| tt | 1.9989 uA | 2.0003 uA | 191.98 | 192 |
+| ss_cold | 1.9995 uA | 2.0090 uA | 191.56 | 192 |
+| ff_hot | 2.0107 uA | 1.9907 uA | 192.61 | 192 |
+
+The tt row comes from the count deck run by hand with bypass off, the others from `signoff sim`
+of the count bench on this branch (schematic). At ss_cold the pattern changes between 1110 and
+11111100 three times during the conversion and still ends at 192.
