@@ -30,5 +30,17 @@ drain capacitance, but the segment's cascode keeps that off the current. So the 
 no more isolation or decoupling, and the gate line, its settling and the budgets are unchanged.
 
 **Fix.** The channel and count decks set `bypass=0`, at about a fifth more analysis time. The
-channel bench prints the wander as the row `idac_wander`. The wake deck still runs with bypass,
-and its settling figures for the IDAC carry the same error.
+channel bench prints the wander as the row `idac_wander`, and the parts that follow the decision
+for the model. Over the first conversion of the channel bench at tt (schematic, `signoff sim` of
+the channel bench on this branch, calibrated code 146, counts 130 and 233 as before):
+
+| figure | value |
+|---|---|
+| `idac_wander_na`, IDAC cycle means, largest distance from their mean | 0.54 nA |
+| `idac_follow_na`, IDAC, sinking less sourcing periods | -0.45 nA |
+| `top_follow_uv`, SNS_TOP, sinking less sourcing periods | -897 uV |
+| `cpu_s_per_cycle`, on a shared machine | 1.55 s |
+
+SNS_TOP's part is real. It follows SNS_BOT's steps through the sensor and the VDAC buffer's
+output impedance, which is not in the path of the gate lines. The wake deck still runs with
+bypass, and its settling figures for the IDAC carry the same error.
