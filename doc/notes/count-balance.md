@@ -29,16 +29,16 @@ cycle 150):
 | INT drift at the strobe after the source, over the conversion | +10.7 mV by cycle 157 | +7.7 mV |
 | ones | 191 | 192 |
 
-Each steering transition loses about 8 fC to the dump on either side, so the switching instants
-of the retime drivers are balanced and the forced first cycle delivers what a steady source cycle
-does. With bypass off, the drift of 2.5 fC every four cycles comes from the two devices' currents
-(the source 0.06 % low, the sink 0.02 % high), and the count is 192. With bypass on, the feedback delivers the same
-charges to within 0.5 fC a cycle, but INT drifts faster, so the solver's own error (its tolerance
-is 0.1 % of each device's current) sits in the integration itself, and the pattern changes.
+Over each pair of transitions either side loses about 8 fC to the dump, so the switching
+instants of the retime drivers are balanced, and the forced first cycle delivers within 3 fC of a
+steady source cycle. With bypass off, the drift of 2.5 fC every four cycles comes from the two
+devices' currents (the source 0.06 % low, the sink 0.02 % high), and the count is 192. With
+bypass on, the feedback delivers the same charges to within 0.5 fC a cycle, but INT drifts
+faster, so the solver's own error (its tolerance is 0.1 % of each device's current) sits in the
+integration itself, and the pattern changes.
 
 **Fix.** The count deck sets `bypass=0`. At tt the pattern then stays 1110 to the end, and
-nothing needs centring beyond the solver: the two devices differ by 0.07 %, and each transition
-loses the same charge on either side. Across corners the two currents part by up to 1 %, which
+nothing needs centring beyond the solver. Across corners the two currents part by up to 1 %, which
 moves the count that their ratio alone gives, N (1 uA + I_source) / (I_source + I_sink), by about
 half a count either way:
 
