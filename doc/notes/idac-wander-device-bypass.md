@@ -25,7 +25,10 @@ The same deck with `.option bypass=0` gives:
 | SNS_TOP, sinking less sourcing cycles | -0.80 mV | -0.85 mV | -0.85 mV |
 | analysis time, 75 cycles | 109 s | 131 s | |
 
-VCN still moves, because SNS_BOT's 14 mV steps reach it through the steering devices' gate to
+With bypass off, the largest real kick on VGN comes from the feedback DAC's sink, whose drain
+(XN) steps by 8 mV with the decision: the charge it draws from VGN varies by 0.05 fC from cycle to
+cycle, the IDAC array's own by 0.04 fC, the bias copies' by 0.02 fC, and the OTA's and the VDAC
+buffer's by less than 0.004 fC. VCN still moves, because SNS_BOT's 14 mV steps reach it through the steering devices' gate to
 drain capacitance, but the segment's cascode keeps that off the current. So the gate lines need
 no more isolation or decoupling, and the gate line, its settling and the budgets are unchanged.
 
