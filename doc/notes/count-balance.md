@@ -48,6 +48,5 @@ half a count either way:
 | ss_cold | 1.9995 uA | 2.0090 uA | 191.56 | 192 |
 | ff_hot | 2.0107 uA | 1.9907 uA | 192.61 | 192 |
 
-The tt row comes from the count deck run by hand with bypass off, the others from `signoff sim`
-of the count bench on this branch (schematic). At ss_cold the pattern changes between 1110 and
+Every row comes from `signoff sim` of the count bench on this branch (schematic, bypass off). At ss_cold the pattern changes between 1110 and
 11111100 three times during the conversion and still ends at 192.
