@@ -7,20 +7,35 @@
 .include sensor.spice
 
 * 10 kOhm at VDAC code 12 (about 14.4 uA); the gas step adds 1/0.9 - 1 of the baseline conductance
-.param rbase=10e3 gas_share={1/0.9-1} tpd=2u tgas=740u tsecond=750u tstop=1015u
+.param rbase=10e3 gas_share={1/0.9-1} tpd=2u tstop=1015u
 vrst rst_n 0 pwl(0 {vddd} 0.1u {vddd} 0.11u 0 0.4u 0 0.41u {vddd})
 vpd pd_src 0 pwl(0 {vddd} {tpd} {vddd} {tpd+2n} 0)
 rpd pd_src pd 1k
-vstart start 0 pwl(0 0 {tpd} 0 {tpd+2n} {vddd} {tgas} {vddd} {tgas+2n} 0 {tsecond} 0 {tsecond+2n} {vddd})
+vstart1 start1 0 pwl(0 0 {tpd} 0 {tpd+2n} {vddd})
 vmode1 mode1 0 0
-vmode0 mode0 0 pwl(0 0 {tgas+5u} 0 {tgas+5u+2n} {vddd})
 vlen len 0 0
-vgas gas 0 pwl(0 0 {tgas} 0 {tgas+5u} {gas_share})
 vvc4 vcode4 0 0
 vvc3 vcode3 0 {vdd}
 vvc2 vcode2 0 {vdd}
 vvc1 vcode1 0 0
 vvc0 vcode0 0 0
+
+* The host answers the first DONE, whenever the calibration's length puts it: it ramps the gas
+* step in over 5 us, asks for mode 1, drops START and raises it again 10 us later.
+.model host_flop d_dff ic=0 clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n
+.model host_gate_and d_and rise_delay=1n fall_delay=1n
+.model host_gate_or d_or rise_delay=1n fall_delay=1n
+.model host_wait d_buffer rise_delay=10u fall_delay=1n
+.model gas_ramp dac_bridge out_low=0 out_high={gas_share} t_rise=5u t_fall=5u
+.model host_high d_pullup
+ahigh d_high host_high
+ahost d_high d_done NULL NULL d_answered d_waiting host_flop
+await d_answered d_second host_wait
+astart_in [start1] [d_start1] to_logic
+afirst d_start1 d_waiting d_first host_gate_and
+aboth d_first d_second d_start_pin host_gate_or
+ahost_out [d_start_pin d_answered] [start mode0] to_pin
+agas [d_answered] [gas] gas_ramp
 
 * the host writes CAL back as ICODE for the second conversion
 .model hold d_buffer rise_delay=1n fall_delay=1n
@@ -50,7 +65,20 @@ save v(done) v(sns_top) v(sns_bot) v(xcore.int) v(fb_src) v(xcore.xint.snk_out)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 + v(count9) v(count10) v(count11) v(count12)
 + v(idac0) v(idac1) v(idac2) v(idac3) v(idac4) v(idac5) v(idac6) v(idac7)
+
+* stop 3 us after the second DONE
+stop when v(done) > 0.9
 run
+delete all
+stop when v(done) < 0.9
+resume
+delete all
+stop when v(done) > 0.9
+resume
+let t_stop = time[length(time)-1] + 3u
+delete all
+stop when time > $&t_stop
+resume
 shell sh $ROOT/benches/cpu_seconds.sh
 let sim_cycles = floor(tran1.time[length(tran1.time)-1]/1u)
 echo "sim_cycles = $&sim_cycles"
