@@ -43,6 +43,7 @@ def count_figures(run: Path, cycles: int = 256) -> dict:
     steering node moves."""
     (start,) = need(figures(run / "run.log"), "fb_start")
     time, columns = bitstream.read_wrdata(run / "count.data", ["snk_out", "xp", "xn", "source", "sink"])
+    check_fall_aligned(time, columns["snk_out"], "the sink's steering line")
     levels = feedback_states(time, columns["snk_out"], start, cycles)
     bitstream.write(run / "bits.txt", levels, one="high")
     ones = bitstream.count_ones(run / "bits.txt", cycles, one="high")
@@ -62,6 +63,21 @@ def count_figures(run: Path, cycles: int = 256) -> dict:
         means = cycle_means(time, columns[name], start, cycles)
         result[f"{name}_ua"] = 1e6 * float(means.mean())
     return result
+
+
+def check_fall_aligned(time, values, name: str, window=0.05) -> None:
+    """Fail where a line that the CLK fall retimes changes anywhere but near a CLK fall.
+
+    CLK rises at whole periods. The solver can carry a latch into its other state across a long
+    step at a rising edge, and such a change must void the run rather than pass as a decision.
+    """
+    high = values > 0.5 * (values.max() + values.min())
+    changes = time[1:][high[1:] != high[:-1]]
+    phase = np.mod(changes / CLOCK_PERIOD, 1.0)
+    stray = changes[np.abs(phase - 0.5) > window]
+    if stray.size:
+        raise PostError(f"{name} changed {stray.size} times away from a CLK fall, first at "
+                        f"{stray[0] * 1e6:.3f} us")
 
 
 def feedback_states(time, snk_out, start: float, cycles: int) -> str:
@@ -112,6 +128,7 @@ def feedback_pattern_figures(path: Path, start: float, cycles: int) -> dict:
     those in which it sources, so a positive one rises with a sinking decision.
     """
     time, columns = bitstream.read_wrdata(path, ["snk_out", "top", "idac"])
+    check_fall_aligned(time, columns["snk_out"], "the sink's steering line")
     sinking = np.array([level == "1" for level in feedback_states(time, columns["snk_out"], start,
                                                                   cycles)])
     if sinking.all() or not sinking.any():
@@ -175,6 +192,7 @@ def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, t
     pd_fall = crossing(time, columns["pd"], 0.5 * columns["pd"].max(), rising=False)
     release = crossing(time, columns["reset"], 0.5 * columns["reset"].max(), rising=False,
                        after=pd_fall)
+    check_fall_aligned(time, columns["bit"], "BIT")
     if (time[-1] - release) / CLOCK_PERIOD < converting_cycles:
         raise PostError(f"the run converts for fewer than {converting_cycles} cycles after the reset opens")
 

@@ -360,3 +360,35 @@ def test_wake_with_missing_column_fails(tmp_path):
     np.savetxt(tmp_path / "wake.data", data[:, :16])
     with pytest.raises(BitstreamError, match="columns"):
         posts.wake_figures(tmp_path)
+
+
+def test_decision_changed_at_a_rising_edge_fails(tmp_path):
+    write_count_run(tmp_path, "1101" * 64)
+    data = np.loadtxt(tmp_path / "count.data")
+    time = data[:, 0]
+    # the sink line jumps high at the CLK rise inside a sourcing period (98.5 to 99.5 us)
+    flip = (time >= 99.0e-6) & (time < 99.3e-6)
+    data[flip, 1] = 1.3
+    np.savetxt(tmp_path / "count.data", data)
+    with pytest.raises(posts.PostError, match="away from a CLK fall"):
+        posts.count_figures(tmp_path, cycles=256)
+
+
+def test_fall_aligned_changes_pass_and_a_stray_one_fails():
+    time = np.arange(0, 10e-6, 10e-9)
+    aligned = np.where(np.mod(np.floor(time / 1e-6 - 0.5), 2) == 0, 1.8, 0.0)
+    posts.check_fall_aligned(time, aligned, "line")
+    stray = aligned.copy()
+    stray[(time > 4.0e-6) & (time < 4.2e-6)] = 1.8
+    with pytest.raises(posts.PostError, match="2 times"):
+        posts.check_fall_aligned(time, stray, "line")
+
+
+def test_wake_with_bit_flipped_at_a_rising_edge_fails(tmp_path):
+    write_wake_run(tmp_path)
+    data = np.loadtxt(tmp_path / "wake.data")
+    time = data[:, 0]
+    data[(time >= 60e-6) & (time < 60.3e-6), 17] = 1.8 - data[(time >= 60e-6) & (time < 60.3e-6), 17]
+    np.savetxt(tmp_path / "wake.data", data)
+    with pytest.raises(posts.PostError, match="BIT changed"):
+        posts.wake_figures(tmp_path)
