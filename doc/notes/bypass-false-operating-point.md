@@ -16,3 +16,7 @@ INT within 0.1 V of VREF. The transient benches keep bypass and start with PD hi
 us. Their counts and currents match runs without bypass to within a count (the 290-cycle count
 bench at tt read 191 with it and 192 without), but their initial operating points were not
 checked one by one.
+
+**Later.** The transient benches no longer use bypass either (see `simulation-cost.md`). With it,
+the calibration bench at 10 kOhm chose code 147 and left 50.9 nA where runs without it choose 146
+and leave 14.9 nA, and the wake bench read 49 us where runs without it read 18 us.

@@ -14,3 +14,7 @@ run at tt: every change of BIT follows a CLK fall).
 change made on the way, two buffers that delay PHI1 until PHI2 has fallen, stays: it keeps the
 comparator's outputs still while the flop's clock falls, and it did not cure this failure by
 itself.
+
+**Later.** The flips came from device bypass at the longer steps, not from the tolerances
+themselves. The transients now run without bypass and with ngspice's analog trtol of 7 (see
+`simulation-cost.md`), and no decision changes but at a CLK fall.

@@ -1,0 +1,86 @@
+# Whole-channel transient cost
+
+**Failed.** The channel bench cost 0.89 to 1.2 CPU-s per clock cycle at tt against a budget of 0.3,
+and `make test` took 175 CPU-minutes against 75.
+
+**Cause.** Three things, measured with `rusage all` and `inventory` added at the end of the wake
+deck's control block (75 cycles at tt, schematic, run by hand from signoff's run folder). The
+timepoints include the rejected ones.
+
+| run | MOSFETs | timepoints a cycle | iterations a cycle | ms an iteration | CPU-s |
+|---|---|---|---|---|---|
+| first cut, `klu bypass=1` | 655 | 179 | 839 | 1.52 | 95.5 |
+| single-PMOS VDAC tree | 593 | 180 | 841 | 1.23 | 77.5 |
+| and the new IDAC decoder | 541 | 180 | 840 | 1.38 | 87.0 |
+| and `xtrtol=7` | 541 | 68 | 340 | 1.39 | 35.5 |
+| and `bypass=0` (the configuration) | 541 | 68 | 341 | 1.71 | 43.4 |
+
+The machine ran other workers' simulations at the same time (a load of 8 to 14 on 8 cores), so the
+milliseconds an iteration scatter by about 15 % between runs; the timepoint and iteration counts
+do not.
+
+- ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE instance (it prints "Reducing
+  trtol to 1 for xspice 'A' devices"). The sequencer's bridges are such instances, so every
+  transient bench ran at trtol = 1, which is why setting `trtol` changed nothing. One adc_bridge on
+  static inputs, with no d_cosim and no dac_bridge, is enough to raise the wake deck from 68 to
+  178 timepoints a cycle. `xtrtol` is the option that ngspice reads instead.
+- The VDAC tree and the IDAC decoder are static but were evaluated at every iteration. Device
+  bypass did not skip them, and the selected tap of the tree moves with every kick of SNS_TOP.
+- Each clock edge costs about 25 timepoints: the edge itself, the gates behind it, and the climb
+  back to the 50 ns maximum step, at most doubling each step.
+
+**Fix.**
+
+- The configuration runs the transients with `xtrtol=7`, ngspice's own trtol for analog decks.
+- Device bypass is off. With `xtrtol` at 2, 3 or 7 and bypass on, the count bench's retiming flop
+  changed state at CLK rising edges (2, 1 and 6 times in 256 cycles), with the comparator's output
+  latch flipping in the same 0.41 ns step while its inputs held it. With bypass off and
+  `xtrtol=7`, no decision changes anywhere but at a CLK fall, and the sequencer's count equals the
+  applied feedback's (192 and 192).
+- The VDAC tree uses one PMOS a branch. The selected path always sits at VREF and carries no
+  current, and a PMOS with its gate at VSSA has 0.9 V of drive at every supply, where the NMOS of a
+  transmission gate has only 0.72 V at 1.62 V.
+- The IDAC decoder makes each thermometer line with one inverting gate from four two-bit terms
+  (84 transistors in place of 136), and segment 7 takes D7 directly.
+- The IDAC bench solves 31 codes, the sixteen upper-nibble codes and the fifteen lower-nibble
+  codes, and builds the other 225 from them. Every cell sinks its own current into the held
+  output and steers it to OUT or VDDA, so a code's current is the sum of its two nibbles' less code
+  0's.
+
+**Figures unchanged.** Each bench at tt on the schematic, on the new netlists, with the first
+cut's configuration (`klu bypass=1`, so trtol = 1), with a reference that only drops bypass (trtol
+= 1), and with the new configuration:
+
+| bench | figure | `klu bypass=1` | reference | `klu bypass=0 xtrtol=7` |
+|---|---|---|---|---|
+| count | applied ones / sequencer count | 192 / 192 | | 192 / 192 |
+| calib, 10 kOhm | calibrated code / residual | 147 / 50.9 nA | 146 / 14.91 nA | 146 / 14.89 nA |
+| channel | calibrated code | 147 | 146 | 146 |
+| channel | first and second count | 123 / 227 | 130 / 233 | 129 / 232 |
+| channel | count error / resistance change | 0.03 / -10.00 % | 1.033 / -9.91 % | 1.037 / -9.92 % |
+| channel | CPU-s a cycle | 0.754 | 1.196 | 0.461 |
+| wake | PD falling to the first valid decision | | | 18.0 us |
+
+The new configuration lands within one count and 0.02 nA of the reference, and the first cut's CI
+run (code 146, counts 130 and 233, error 1.03) agrees with both. Bypass is what moved the other
+column: it chose code 147 and changed the residual by 36 nA. The old netlists with the new
+configuration give code 146 and 15.13 nA, so the new VDAC tree and decoder change the residual by
+0.24 nA. The wake bench's 49 us of the first cut was bypass too; without it the same bench reads
+18.0 us.
+
+The VDAC bench with the single-PMOS tree reads 1.402 V at code 31 and 0.902 V at code 0 as
+before, and its worst phase margin over the three corners and both sensors is 63.7 deg (62.8
+with the transmission gates).
+
+The IDAC bench at tt over three mismatch samples gives every code's current within 0.38 nA of the
+full 256-code sweep (0.004 LSB), DNL 0.2374 against 0.23745 LSB and INL 0.27277 against 0.27282
+LSB, for 4.7 CPU-s a sample instead of 31.4.
+
+**Open.** The channel bench costs 0.461 CPU-s a cycle (run `channel --corner tt` of the committed
+configuration, with a load of 5 to 7 on the 8 cores), against 0.3. Without bypass every static
+device is evaluated at every iteration, and 541 MOSFETs are left. The largest static groups are
+the nineteen IDAC steering cells (114), the IDAC decoder (84), the VDAC tree and its inverters
+(73) and the core's line buffers (56). Decoding the thermometer lines in the sequencer would
+remove the decoder but needs 37 output bits in d_cosim and eleven more core ports. Each clock edge
+still costs about 25 timepoints, most of them the climb from the edge back to the 50 ns maximum
+step.
