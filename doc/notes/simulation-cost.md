@@ -68,6 +68,13 @@ configuration give code 146 and 15.13 nA, so the new VDAC tree and decoder chang
 0.24 nA. The wake bench's 49 us of the first cut was bypass too; without it the same bench reads
 18.0 us.
 
+At the other corners the new configuration gives, for count, 192 / 192 at ss_cold and at ff_hot
+with no decision off a CLK fall, and for the channel code 146, counts 129 and 232, error 1.17
+counts at ss_cold (0.587 CPU-s a cycle) and code 147, counts 127 and 231, error 0.17 counts at
+ff_hot (0.546 CPU-s a cycle). The first cut's CI run, with bypass, read errors of 0.19 and 1.20
+there, so the corner errors moved within the limit of 3 counts; no run without bypass at trtol = 1
+was made at these corners.
+
 The VDAC bench with the single-PMOS tree reads 1.402 V at code 31 and 0.902 V at code 0 as
 before, and its worst phase margin over the three corners and both sensors is 63.7 deg (62.8
 with the transmission gates).
