@@ -32,8 +32,8 @@ ahigh d_high host_high
 ahost d_high d_done NULL NULL d_answered d_waiting host_flop
 await d_answered d_second host_wait
 astart_in [start1] [d_start1] to_logic
-afirst d_start1 d_waiting d_first host_gate_and
-aboth d_first d_second d_start_pin host_gate_or
+afirst [d_start1 d_waiting] d_first host_gate_and
+aboth [d_first d_second] d_start_pin host_gate_or
 ahost_out [d_start_pin d_answered] [start mode0] to_pin
 agas [d_answered] [gas] gas_ramp
 

@@ -15,6 +15,9 @@ change made on the way, two buffers that delay PHI1 until PHI2 has fallen, stays
 comparator's outputs still while the flop's clock falls, and it did not cure this failure by
 itself.
 
-**Later.** The flips came from device bypass at the longer steps, not from the tolerances
-themselves. The transients now run without bypass and with ngspice's analog trtol of 7 (see
-`simulation-cost.md`), and no decision changes but at a CLK fall.
+**Later.** Device bypass made the flips much more frequent, but the longer steps alone still
+cause them. Without bypass and with xtrtol = 7, the count bench's decisions all changed at CLK
+falls, yet the wake bench with the extracted IDAC array at tt had BIT change at a CLK rise 3 times
+in 180 cycles (2 to 5 times at xtrtol = 3, 4 and 5, none at 2). The transients now run at
+xtrtol = 2 without bypass (see `simulation-cost.md`), and the count, channel and wake posts void
+any run whose retimed decision changes away from a CLK fall.

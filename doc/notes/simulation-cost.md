@@ -91,3 +91,11 @@ the nineteen IDAC steering cells (114), the IDAC decoder (84), the VDAC tree and
 remove the decoder but needs 37 output bits in d_cosim and eleven more core ports. Each clock edge
 still costs about 25 timepoints, most of them the climb from the edge back to the 50 ns maximum
 step.
+
+**Later, with the extracted array.** The wake bench at tt with the extracted IDAC array and
+xtrtol = 7 read a wake-up of 122 us, because BIT changed at a CLK rise 3 times and the feedback
+pattern then broke its period. The same deck at xtrtol = 2, 3, 4 and 5 (`signoff sim` of a copy of
+the configuration, four runs at once) read 19.0, 176, 65 and 75 us, with 0, 5, 2 and 3 such
+changes. The configuration therefore runs at xtrtol = 2. That run took 4 min 41 s of wall time on
+the loaded machine against 3 min 3 s for xtrtol = 7; the CI run quoted in the README gives each
+bench's cost at this setting.
