@@ -47,12 +47,12 @@ def simulate(args, out: Path, jobs: int) -> list:
     return [" ".join(command[:-4])] + lines
 
 
-def crossings(jobs: int, build: Path) -> str:
+def crossings(jobs: int, build: Path, made_on: str) -> str:
     text = ["# Crossings of the specification's ranges", "",
             "Each block's shortest bench, run once at the corners that cross the specification's "
             "ranges, on the schematic. These runs are outside CI. The lines under each run are what "
             "`signoff sim` printed, its figures and its verdict on every row that the bench feeds.",
-            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {commit()}.",
+            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {made_on}.",
             "", "| corner | process | supply | temperature | R and C |", "|---|---|---|---|---|",
             "| x_ss_cold | ss | 1.62 V | -40 C | typical |",
             "| x_ff_hot_low | ff | 1.62 V | 85 C | typical |",
@@ -75,7 +75,7 @@ def sample_figures(folder: Path) -> dict:
     return figures(log)
 
 
-def mismatch(jobs: int, build: Path) -> str:
+def mismatch(jobs: int, build: Path, made_on: str) -> str:
     calib = simulate(["signoff/colmox.toml", "calib", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES),
                       "--at", "rbase=10e3,320e3"], build / "calib", jobs)
     count = simulate(["signoff/colmox.toml", "count", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES)],
@@ -100,7 +100,7 @@ def mismatch(jobs: int, build: Path) -> str:
             f"The calib bench at 10 kOhm and 320 kOhm and the count bench, each over {MISMATCH_SAMPLES} "
             "fixed-seed mismatch samples at tt, on the schematic. These runs are outside CI. A run that "
             "gave no figure says so in the table, and its cause is in the printed lines below it.",
-            "", f"Made by `make mismatch` (`python3 -m colmox.records mismatch`) on commit {commit()}.",
+            "", f"Made by `make mismatch` (`python3 -m colmox.records mismatch`) on commit {made_on}.",
             "", *rows, "", "## What signoff sim printed", "", "```", *calib, "```", "", "```", *count, "```", ""]
     return "\n".join(text)
 
@@ -112,7 +112,9 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     build = ROOT / "build" / args.record
     try:
-        text = crossings(args.jobs, build) if args.record == "crossings" else mismatch(args.jobs, build)
+        made_on = commit()
+        record = crossings if args.record == "crossings" else mismatch
+        text = record(args.jobs, build, made_on)
     except (RecordError, OSError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
