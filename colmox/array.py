@@ -1,13 +1,11 @@
 """DNL and INL of the IDAC unit array, built from its segment currents as the decoder combines them."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from colmox.posts import PostError, figures, need
+from colmox.posts import PostError, figures, need, post_main
 
 CODES = 256
 THERMOMETER = [f"seg_t{k}" for k in range(15)]
@@ -70,22 +68,7 @@ POSTS = {"array": array_figures, "unit": unit_figures}
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m colmox.array")
-    parser.add_argument("bench", choices=sorted(POSTS))
-    parser.add_argument("--run", help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    run = Path(args.run or os.environ.get("SIGNOFF_DIR", ""))
-    if not run.is_dir():
-        print("error: no run folder", file=sys.stderr)
-        return 1
-    try:
-        result = POSTS[args.bench](run)
-    except (PostError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("python3 -m colmox.array", POSTS, (PostError, OSError), argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,13 @@
 """Largest contributors to the input-referred noise of a .noise run, weighted like a conversion."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from colmox.posts import run_folder
 
 CONVERSION_TIME = 4096e-6
 
@@ -107,8 +108,8 @@ def main(argv=None) -> int:
     parser.add_argument("--run", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--top", type=int, default=6)
     args = parser.parse_args(argv)
-    run = Path(args.run or os.environ.get("SIGNOFF_DIR", ""))
-    if not run.is_dir():
+    run = run_folder(args.run)
+    if run is None:
         print("error: no run folder", file=sys.stderr)
         return 1
     try:

@@ -261,23 +261,34 @@ def crossing(time, values, level, rising: bool, after: float = -np.inf) -> float
 POSTS = {"count": count_figures, "channel": channel_figures, "idac": idac_figures, "wake": wake_figures}
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m colmox.posts")
-    parser.add_argument("bench", choices=sorted(POSTS))
+def run_folder(given) -> Path:
+    """The run folder named on the command line, else $SIGNOFF_DIR; None when there is none."""
+    run = Path(given or os.environ.get("SIGNOFF_DIR", ""))
+    return run if run.is_dir() else None
+
+
+def post_main(prog: str, table: dict, errors: tuple, argv=None) -> int:
+    """Command line of a post: compute one bench's figures and print them as name = value."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("bench", choices=sorted(table))
     parser.add_argument("--run", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    run = Path(args.run or os.environ.get("SIGNOFF_DIR", ""))
-    if not run.is_dir():
+    run = run_folder(args.run)
+    if run is None:
         print("error: no run folder", file=sys.stderr)
         return 1
     try:
-        result = POSTS[args.bench](run)
-    except (PostError, bitstream.BitstreamError, OSError) as error:
+        result = table[args.bench](run)
+    except errors as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None) -> int:
+    return post_main("python3 -m colmox.posts", POSTS, (PostError, bitstream.BitstreamError, OSError), argv)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,8 @@ def run_bench(tmp_path, bench):
     """Checks and failures that an Icarus bench of the sequencer prints."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is missing"
     image = tmp_path / bench
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / f"tests/rtl/{bench}.sv"),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests/rtl"), "-o", str(image),
+                    str(ROOT / f"tests/rtl/{bench}.sv"),
                     str(ROOT / "rtl/colmox_seq.sv")], check=True)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr

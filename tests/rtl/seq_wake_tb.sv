@@ -7,23 +7,7 @@ module seq_wake_tb;
   logic clk = 1'b0, rst_n = 1'b1, pd = 1'b1, start = 1'b0, bit_in = 1'b1, len = 1'b0;
   logic [1:0] mode = 2'd1;
   logic [7:0] icode = 8'd150;
-  logic done, rst_int, fb_en, fb_src, boost;
-  logic [12:0] count;
-  logic [7:0] cal, idac;
-  int failures = 0;
-  int checks = 0;
-
-  colmox_seq dut (.*);
-
-  always #500 clk = ~clk;
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL %s at %0t", what, $time);
-    end
-  endtask
+  `include "seq_bench.svh"
 
   // START is raised in power-down and PD falls at an offset (ns) after a rising edge; rst_int
   // falls on the CLK edge that opens the reset switch.
