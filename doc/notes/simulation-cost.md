@@ -98,4 +98,9 @@ pattern then broke its period. The same deck at xtrtol = 2, 3, 4 and 5 (`signoff
 the configuration, four runs at once) read 19.0, 176, 65 and 75 us, with 0, 5, 2 and 3 such
 changes. The configuration therefore runs at xtrtol = 2. That run took 4 min 41 s of wall time on
 the loaded machine against 3 min 3 s for xtrtol = 7; the CI run quoted in the README gives each
-bench's cost at this setting.
+bench's cost at this setting. A copy of the
+xtrtol = 7 run with the clock and latch nodes saved showed where it happens: in the first step of
+a CLK rise, 0.34 ns long with CLK at 0.61 V, the comparator's output latch (held, with PHI1 still
+low) and the retiming flop (PHI2 still high) both took their other state. Two more buffers before
+PHI1, tried on a copy, did not stop it, so it is the solver's step across the edge, not a race
+between the phases.
