@@ -60,11 +60,15 @@ Two commands, from a fresh clone on a machine with the tools below:
 | command | what it does |
 |---|---|
 | `make run` | installs the Python packages, builds the netlists and the sequencer's d_cosim library, and runs the channel bench at tt: the calibrated code, both counts and the measured resistance change |
-| `make test` | the same set-up, the unit tests, then `signoff run signoff/colmox.toml`: every bench at every corner. CI runs this through `.ci/run` |
+| `make test` | the same set-up (the array drawn by Magic included), the unit tests, then `signoff run` on the drawn array's configuration and on the macro's: every bench at every corner. CI runs this through `.ci/run` |
+
+`make mismatch` and `make crossings` run the records kept outside CI (`doc/mismatch.md`,
+`doc/crossings.md`).
 
 Tools the project needs, all on the PATH: `signoff` (the project's sign-off), ngspice 45 with
-XSPICE and `vlnggen`, xschem, Verilator, Icarus Verilog, GNU make, Python 3 (NumPy and pytest are
-installed by `make setup`), and the sky130A kit under `$PDK_ROOT`.
+XSPICE and `vlnggen`, xschem, Magic, Verilator, Icarus Verilog, GNU make, Python 3 (NumPy and
+pytest are installed by `make setup`), and the sky130A kit under `$PDK_ROOT`. The array's plot
+uses KLayout's Python module through `$PYTHON_EXE`.
 
 `signoff` judges every row of the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
@@ -81,7 +85,11 @@ falls, whatever the phase of PD against CLK.
 A calibration is a binary search, MSB first. Each step resets the integrator for 2 cycles,
 then integrates for 54 cycles, the first 2 of them with the feedback DAC forced to source 2 uA.
 The bit is kept when the comparator still sees INT below VREF, that is while the input current is
-above about -75 nA. A calibration takes 450 cycles.
+above about -75 nA. INT only rises further under a constant input, so a step whose comparator sees
+INT above VREF at any strobe after its forced cycles has rejected its bit and ends there. A
+rejected step that is microamps off therefore lasts a few cycles and INT stays off the rail, while
+one just below the threshold runs nearly its full length. A calibration takes at most 450 cycles,
+and about 280 for the 10 kOhm channel bench at tt.
 
 A conversion resets the integrator for 2 cycles and then runs N = 256 or 4096 feedback cycles.
 The first feedback cycle is a forced source, counted as a zero, so that the feedback covers
@@ -120,10 +128,11 @@ feedback switches half a cycle after the strobe whatever the comparator's resolu
 | `spice/` | the levels above (colmox_idac, colmox_integrator, colmox_vdac, colmox_core), with the `cw_` wire loads |
 | `rtl/` | the sequencer and its d_cosim view |
 | `benches/` | ngspice decks and the shared harness (supplies, reference, IBIAS, clock, sequencer, sensor model) |
-| `colmox/` | the count routine (`bitstream.py`) and the benches' post scripts (`posts.py`) |
-| `tests/` | unit tests, the sequencer's wake-up test in Icarus, known bitstreams in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review's table and the notes on design failures |
+| `layout/` | the Magic script that draws the IDAC unit array, and the script that plots it |
+| `colmox/` | the count routine (`bitstream.py`), the benches' post scripts (`posts.py`, `array.py`, `noise.py`) and the runs kept outside CI (`records.py`) |
+| `tests/` | unit tests, the sequencer's Icarus tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the macro's configuration, the drawn array's configuration, the copies of the locked limits, and the pending list |
+| `doc/` | the design review's table, the IDAC array, the mismatch and crossing records, and the notes on design failures |
 
 ## Departures from the plan
 
@@ -140,6 +149,16 @@ change has its note in `doc/notes/`.
   cell keeps one flip-flop, for the decision.
 - The feedback DAC's drivers have their own bias lines (VCNF, VCPF), so their kicks stay off
   the IDAC's cascodes.
+- A calibration step is judged from the first strobe after its forced cycles and ends at the first
+  one that sees INT above VREF. The integrator's reset switch uses low-threshold devices, so it
+  empties C_int within the 2 reset cycles at ss_cold (`doc/notes/calibration-reset-residue.md`).
+- The plan asks every integration to start with SNS_BOT within 1 mV of VREF. SNS_BOT sits at VREF
+  less the input current over the OTA's gm whenever the OTA carries that current, in the reset as
+  in the integration, so the first search steps, whose trial codes leave microamps, start tens of
+  millivolts away (`doc/notes/sns-bot-at-step-start.md`).
+- The IDAC's unit finger is 0.62 um by 9.92 um, the largest that keeps the gate line near 10 pF.
+  It spreads by 3.0 % at ss_cold against the plan's 2 % (`doc/idac_array.md`).
+- Every transient runs without device bypass and at xtrtol = 2 (`doc/notes/simulation-cost.md`).
 
 ## Cost
 
