@@ -52,7 +52,10 @@ def crossings(jobs: int, build: Path, made_on: str) -> str:
             "Each block's shortest bench, run once at the corners that cross the specification's "
             "ranges, on the schematic. These runs are outside CI. The lines under each run are what "
             "`signoff sim` printed, its figures and its verdict on every row that the bench feeds.",
-            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {made_on}.",
+            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {made_on}."
+            + ("" if jobs else " That record was stopped before it finished, and this page was then "
+               "written by `python3 -m colmox.records crossings --collect` from the runs it had "
+               "finished, each as signoff's own table of its rows."),
             "", "| corner | process | supply | temperature | R and C |", "|---|---|---|---|---|",
             "| x_ss_cold | ss | 1.62 V | -40 C | typical |",
             "| x_ff_hot_low | ff | 1.62 V | 85 C | typical |",
@@ -62,10 +65,21 @@ def crossings(jobs: int, build: Path, made_on: str) -> str:
     for bench, block in BLOCK_BENCHES.items():
         text += [f"## {bench}: {block}", ""]
         for corner in CROSSINGS:
-            lines = simulate(["benches/crossings.toml", bench, "--corner", corner],
-                             build / f"{corner}_{bench}", jobs)
-            text += ["```", *lines, "```", ""]
+            folder = build / f"{corner}_{bench}"
+            if jobs:
+                lines = simulate(["benches/crossings.toml", bench, "--corner", corner], folder, jobs)
+                text += ["```", *lines, "```", ""]
+            else:
+                text += [f"{corner}:", "", *collected(folder), ""]
     return "\n".join(text)
+
+
+def collected(folder: Path) -> list:
+    """signoff's table of rows from a run folder that an earlier, stopped record left."""
+    table = folder / "spec" / "table.md"
+    if not table.exists():
+        return ["Not run: the record was stopped before this run finished."]
+    return table.read_text().splitlines()
 
 
 def sample_figures(folder: Path) -> dict:
@@ -109,8 +123,19 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m colmox.records")
     parser.add_argument("record", choices=["crossings", "mismatch"])
     parser.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    parser.add_argument("--collect", metavar="COMMIT",
+                        help="crossings only: write the record from the run folders that a stopped "
+                             "record left, made on COMMIT, and simulate nothing")
     args = parser.parse_args(argv)
     build = ROOT / "build" / args.record
+    if args.collect:
+        if args.record != "crossings":
+            print("error: --collect is for crossings", file=sys.stderr)
+            return 1
+        text = crossings(0, build, args.collect)
+        (ROOT / "doc" / "crossings.md").write_text(text)
+        print("wrote doc/crossings.md")
+        return 0
     try:
         made_on = commit()
         record = crossings if args.record == "crossings" else mismatch

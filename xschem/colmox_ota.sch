@@ -95,7 +95,7 @@ C {lab_pin.sym} 220 480 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 220 450 0 1 {name=l36 lab=VSSA}
 T {96 fingers of M16's, 11 uA} 260 440 0 0 0.2 0.2 {}
 T {bias from VGN} 850 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 450 0 0 {name=M10 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 450 0 0 {name=M10 L=9.92 W=2.48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 880 450 0 0 {name=l37 lab=VGN}
 C {lab_pin.sym} 920 420 0 1 {name=l38 lab=vgn_drain}
 C {lab_pin.sym} 920 480 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 920 450 0 1 {name=l40 lab=VSSA}
-T {W=2 L=8: 0.35 uA from VGN, 83 fF on VGN} 960 440 0 0 0.2 0.2 {}
+T {four array fingers' W/L: 0.35 uA from VGN} 960 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -12,7 +12,7 @@ C {ipin.sym} -800 -320 0 0 {name=p5 lab=PDB}
 C {ipin.sym} -800 -300 0 0 {name=p6 lab=INP}
 C {ipin.sym} -800 -280 0 0 {name=p7 lab=INM}
 C {opin.sym} -800 -260 0 0 {name=p8 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=M1 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=M1 L=9.92 W=2.48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -20,7 +20,7 @@ C {lab_pin.sym} -580 -30 0 0 {name=l9 lab=reference}
 C {lab_pin.sym} -620 0 0 0 {name=l10 lab=VGN}
 C {lab_pin.sym} -580 30 0 0 {name=l11 lab=VSSA}
 C {lab_pin.sym} -580 0 0 0 {name=l12 lab=VSSA}
-T {W=2 L=8 copies 400 nA, 0.13 pF on VGN} -560 -20 0 0 0.2 0.2 {}
+T {four array fingers' W/L copy 400 nA} -560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
