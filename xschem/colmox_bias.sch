@@ -38,7 +38,7 @@ C {lab_pin.sym} 380 -200 0 0 {name=lMBOOSTg lab=BOOSTB}
 C {lab_pin.sym} 420 -230 0 1 {name=lMBOOSTs lab=VDDA}
 C {lab_pin.sym} 420 -200 0 1 {name=lMBOOSTb lab=VDDA}
 T {about 3 uA while BOOST is high} 380 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MCOPYP L=9.92 W=3.1 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MCOPYP L=9.92 W=0.62 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=lMCOPYPd lab=VCP}
 C {lab_pin.sym} 580 300 0 0 {name=lMCOPYPg lab=VGN}
 C {lab_pin.sym} 620 330 0 1 {name=lMCOPYPs lab=VSSA}
@@ -62,18 +62,18 @@ C {lab_pin.sym} 780 150 0 0 {name=lMREPNg lab=VCN}
 C {lab_pin.sym} 820 180 0 1 {name=lMREPNs lab=NA}
 C {lab_pin.sym} 820 150 0 1 {name=lMREPNb lab=VSSA}
 T {steering replica at the fbdac's density} 780 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 350 0 0 {name=MUNITN L=9.92 W=3.1 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 350 0 0 {name=MUNITN L=9.92 W=0.62 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 320 0 1 {name=lMUNITNd lab=NA}
 C {lab_pin.sym} 780 350 0 0 {name=lMUNITNg lab=NA}
 C {lab_pin.sym} 820 380 0 1 {name=lMUNITNs lab=VSSA}
 C {lab_pin.sym} 820 350 0 1 {name=lMUNITNb lab=VSSA}
 T {5 units at 0.5 uA: Vgs equals VGN} 780 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MCOPYN L=9.92 W=6.2 nf=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MCOPYN L=9.92 W=0.62 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 320 0 1 {name=lMCOPYNd lab=Z}
 C {lab_pin.sym} 980 350 0 0 {name=lMCOPYNg lab=VGN}
 C {lab_pin.sym} 1020 380 0 1 {name=lMCOPYNs lab=VSSA}
 C {lab_pin.sym} 1020 350 0 1 {name=lMCOPYNb lab=VSSA}
-T {10 units: 1 uA; every device on VGN uses the array's finger, so the ratios hold over corners} 980 390 0 0 0.2 0.2 {}
+T {10 units: 1 uA. Every copy of VGN is the array's single finger, repeated with mult: the kit's models give a many-finger device up to 20 % more current than its single fingers at the corners. mult shares one mismatch draw, which overstates the copies' mismatch} 980 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MCASN L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=lMCASNd lab=VGP}
 C {lab_pin.sym} 980 150 0 0 {name=lMCASNg lab=VCN}
@@ -116,7 +116,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=CVCP model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1800 -230 0 1 {name=lcvcp1 lab=VDDA}
 C {lab_pin.sym} 1800 -170 0 1 {name=lcvcp2 lab=VCP}
 T {0.8 pF holds VCP} 1820 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MCOPYPF L=9.92 W=3.1 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MCOPYPF L=9.92 W=0.62 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=lMCOPYPFd lab=VCPF}
 C {lab_pin.sym} 1980 300 0 0 {name=lMCOPYPFg lab=VGN}
 C {lab_pin.sym} 2020 330 0 1 {name=lMCOPYPFs lab=VSSA}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 2180 150 0 0 {name=lMREPNFg lab=VCNF}
 C {lab_pin.sym} 2220 180 0 1 {name=lMREPNFs lab=NAF}
 C {lab_pin.sym} 2220 150 0 1 {name=lMREPNFb lab=VSSA}
 T {as MREPN} 2180 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 350 0 0 {name=MUNITNF L=9.92 W=3.1 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 350 0 0 {name=MUNITNF L=9.92 W=0.62 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 320 0 1 {name=lMUNITNFd lab=NAF}
 C {lab_pin.sym} 2180 350 0 0 {name=lMUNITNFg lab=NAF}
 C {lab_pin.sym} 2220 380 0 1 {name=lMUNITNFs lab=VSSA}

@@ -32,12 +32,12 @@ C {lab_pin.sym} 380 -200 0 0 {name=lMPDg lab=SRC_DUMP}
 C {lab_pin.sym} 420 -230 0 1 {name=lMPDs lab=XP}
 C {lab_pin.sym} 420 -200 0 1 {name=lMPDb lab=VDDA}
 T {matches MPO} 380 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MSNK L=9.92 W=12.4 nf=20 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MSNK L=9.92 W=0.62 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=lMSNKd lab=XN}
 C {lab_pin.sym} -20 200 0 0 {name=lMSNKg lab=VGN}
 C {lab_pin.sym} 20 230 0 1 {name=lMSNKs lab=VSSA}
 C {lab_pin.sym} 20 200 0 1 {name=lMSNKb lab=VSSA}
-T {20 IDAC units of the array's own finger: 2 uA at every corner} -20 240 0 0 0.2 0.2 {}
+T {20 IDAC unit fingers, repeated as the array has them: 2 uA at every corner} -20 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNO L=0.5 W=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=lMNOd lab=OUT}
 C {lab_pin.sym} 180 200 0 0 {name=lMNOg lab=SNK_OUT}
