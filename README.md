@@ -7,9 +7,11 @@ incremental current-mode delta-sigma converter counts what is left: plus or minu
 15.6 nA a count in 256 cycles and 1 nA a count in 4096 cycles at 1 MHz. A SystemVerilog sequencer
 runs the IDAC's binary calibration search and then the count.
 
-This is the first cut of the whole channel: every analog block is transistors at schematic level,
-the sequencer's RTL runs inside ngspice, and the channel calibrates and converts at all three
-corners. Nothing is drawn yet.
+Every analog block is transistors, the sequencer's RTL runs inside ngspice, and the channel
+calibrates and converts at all three corners. The IDAC's unit array is drawn in Magic and every
+bench simulates its extracted netlist (capacitance only); the other blocks are schematics with
+estimated wire loads. The Python model, the sequencer's own bench and flow, and the datasheet are
+not built yet.
 
 ```
  VREF ─┬──────────────────────┬────────────────────────────────┐
@@ -22,36 +24,7 @@ IBIAS ─► idac_array reference ─► bias copies for fbdac, ota, vdac_buffer
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads) in the CI run of `make test`, which is `signoff run signoff/colmox.toml`, on commit ba49805.
-Nothing here comes from the model (not built yet) or from an extracted layout (none drawn yet).
-`make test` prints every row at every corner; the rows still open stand in `signoff/pending`.
-
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 11 / 22 / 29 nA | 53 / 60 / 100.3 nA | 10 / 29 / 23 nA | missed at ss_cold and 320 kOhm |
-| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 191 | 192 | 192 | met |
-| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 1.03 | 0.19 | 1.20 | met |
-| IDAC DNL / INL, 20 mismatch samples | at most 0.5 / 1 LSB | 0.41 / 0.45 LSB | | | met on the schematic; the extracted array is not drawn yet |
-| integrator amplifier DC gain | at least 60 dB | 82.9 dB | 83.0 dB | 81.6 dB | met |
-| integrator loop phase margin, upper crossing | at least 55 deg | 133 deg | 123 deg | 144 deg | met |
-| VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 81 / 66 deg | 78 / 69 deg | 80 / 63 deg | met |
-| wake-up, PD falling to the first valid decision | at most 20 us | 49 us | 40 us | 18 us | missed at tt and ss_cold |
-| PD falling to the reset's opening (the project's own row) | at most 18 us | 17.5 us | 17.5 us | 17.5 us | met |
-| START during the wake-up hold, RTL in Icarus (the project's own row) | no failure | 0 of 14 checks failed | | | met |
-| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.007 uA | met |
-| supply current less sensor and IDAC, converting | at most 80 uA at tt | 34.4 uA | | | met |
-| input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.60 nA | 0.66 nA | 0.57 nA | missed |
-| model agreement; sequencer bench, reset test and flow | | | | | not built yet |
-
-In the channel bench at tt the calibration chose code 146, the two conversions counted 130 and
-233, INT stayed between 0.79 and 1.01 V, and the measured resistance change was -9.91 % for a
--10 % step. The count bench's steering nodes moved by 6.3 to 7.7 mV between states.
-
-The wake-up figure is the weakest. The reset opens 17.5 us after PD falls at every corner, but
-the cycle means of the IDAC and feedback currents keep moving by 30 to 60 nA with the feedback
-pattern, through the IDAC gate line, so the 10 nA criterion is met late or early depending on
-where the pattern's excursions fall.
+@@RESULTS@@
 
 ## Getting started
 
@@ -140,7 +113,7 @@ The plan's numbers were followed except where a simulation or the review showed 
 change has its note in `doc/notes/`.
 
 - The wake-up hold is 13 cycles after PD is synchronised, not 24, and a START edge during it is
-  kept (design review, cases 10 and 11).
+  kept (design review, cases S1 and S2).
 - The first feedback cycle of a conversion is a forced source counted as a zero, rather than a
   dumped cycle, so the input and feedback windows match.
 - The thermometer decoding of the IDAC code is in kit cells on VDDA, and the d_cosim view of the
@@ -158,13 +131,11 @@ change has its note in `doc/notes/`.
   millivolts away (`doc/notes/sns-bot-at-step-start.md`).
 - The IDAC's unit finger is 0.62 um by 9.92 um, the largest that keeps the gate line near 10 pF.
   It spreads by 3.0 % at ss_cold against the plan's 2 % (`doc/idac_array.md`).
-- Every transient runs without device bypass and at xtrtol = 2 (`doc/notes/simulation-cost.md`).
+- Every transient runs without device bypass and at ngspice's trtol of 1, which its XSPICE devices
+  impose, because larger steps flipped the retiming flop at CLK rises (`doc/notes/simulation-cost.md`).
+- Every copy of the IDAC gate line is the array's single finger repeated with `mult`, so the
+  feedback currents follow the drawn array at every corner (`doc/notes/gate-line-copies-at-corners.md`).
 
 ## Cost
 
-The channel bench costs 0.89 to 0.97 CPU-s per clock cycle (ngspice's own CPU time over the 1014
-simulated cycles, in the CI run above), three times the budget of 0.3. The core holds 709 MOSFETs, kit cells
-included, and every one is evaluated at each Newton iteration; the VDAC string with its
-selection tree (171) and the IDAC decoder (136) are the largest static parts.
-`doc/notes/retime-in-sequencer.md` says what was already cut. That CI run took 29 minutes on
-8 cores, 24 of them for the rows and 4.5 for the planted fault.
+@@COST@@

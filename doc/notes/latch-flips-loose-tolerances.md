@@ -18,6 +18,7 @@ itself.
 **Later.** Device bypass made the flips much more frequent, but the longer steps alone still
 cause them. Without bypass and with xtrtol = 7, the count bench's decisions all changed at CLK
 falls, yet the wake bench with the extracted IDAC array at tt had BIT change at a CLK rise 3 times
-in 180 cycles (2 to 5 times at xtrtol = 3, 4 and 5, none at 2). The transients now run at
-xtrtol = 2 without bypass (see `simulation-cost.md`), and the count, channel and wake posts void
-any run whose retimed decision changes away from a CLK fall.
+in 180 cycles (2 to 5 times at xtrtol = 3, 4 and 5, none at 2), and the count bench at tt changed
+4 times at xtrtol = 2. The transients now run without bypass at ngspice's trtol of 1 (see
+`simulation-cost.md`), and the count, channel and wake posts void any run whose retimed decision
+changes away from a CLK fall.

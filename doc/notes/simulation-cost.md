@@ -96,9 +96,11 @@ step.
 xtrtol = 7 read a wake-up of 122 us, because BIT changed at a CLK rise 3 times and the feedback
 pattern then broke its period. The same deck at xtrtol = 2, 3, 4 and 5 (`signoff sim` of a copy of
 the configuration, four runs at once) read 19.0, 176, 65 and 75 us, with 0, 5, 2 and 3 such
-changes. The configuration therefore runs at xtrtol = 2. That run took 4 min 41 s of wall time on
-the loaded machine against 3 min 3 s for xtrtol = 7; the CI run quoted in the README gives each
-bench's cost at this setting. A copy of the
+changes. xtrtol = 2 was then tried in CI (a clean clone of f5a7db9, stopped before its end): its
+count bench at tt had the sink's steering line change 4 times at a CLK rise. So the transients are
+back at ngspice's own trtol of 1 for XSPICE decks, as in the first cut, and the count, channel and
+wake posts void a run in which a retimed decision changes away from a CLK fall. The CI run quoted
+in the README gives each bench's cost at this setting. A copy of the
 xtrtol = 7 run with the clock and latch nodes saved showed where it happens: in the first step of
 a CLK rise, 0.34 ns long with CLK at 0.61 V, the comparator's output latch (held, with PHI1 still
 low) and the retiming flop (PHI2 still high) both took their other state. Two more buffers before
