@@ -128,8 +128,10 @@ Review of the first cut
        of CI's 120 minutes before the agree bench, the extracted array and more faults.
      - serious
      - The netlist and the stimulus were simplified (see the note on simulation cost), the
-       calibration's rejected steps end early, and every transient bench keeps to what its row
-       needs.
+       calibration's rejected steps end early, and the channel bench stops 3 us after its second
+       DONE. Device bypass and the larger time steps had to go, because both gave wrong figures,
+       and the extracted array adds one device a finger, so the budget is not met; it stands in
+       the pending list.
      - The channel bench prints ``cpu_s_per_cycle``; ``.ci/run`` prints the CPU time of everything
        it ran, and the README quotes both.
    * - 11
@@ -167,8 +169,9 @@ Review of the first cut
      - The CPU budget could not close with the first cut's cycles, faults rerunning long rows and
        the extracted array's extra devices.
      - serious
-     - As case 10, and the planted faults aim at short benches. The extracted array's cost is
-       measured on the wake bench (see the IDAC array document).
+     - As case 10, and the planted faults aim at short benches (the count bench and the array's
+       LVS). The extracted array's cost is measured on the wake bench (see the IDAC array
+       document). Not met yet.
      - ``.ci/run``'s CPU time.
    * - 16
      - The 20-cycle wake-up band was loose enough to pass a 1 mV settling error of SNS_TOP.
