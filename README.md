@@ -24,7 +24,39 @@ IBIAS ─► idac_array reference ─► bias copies for fbdac, ota, vdac_buffer
 
 ## Results
 
-@@RESULTS@@
+Every figure below comes from the CI run of 7b0be01 (`.ci/run` on a clean clone with an empty
+HOME), on transistors: schematics with junction areas and estimated wire loads, with the IDAC unit
+array extracted from its layout (capacitance only) in every bench that holds it. Nothing comes
+from the model, which is not built yet. `make test` prints every row at every corner; what is
+still open stands in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 58.8 / 24.5 nA | 32.2 / 21.8 / 28.8 nA | met |
+| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 192 | met |
+| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 1.17 | met |
+| IDAC cycle-mean wander in the channel (the project's own row) | at most 10 nA at tt | 6.4 nA | | | met |
+| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.42 / 0.64 LSB | | | met |
+| array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | met; DRC clean and LVS match |
+| integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | met |
+| integrator loop phase margin, upper crossing | at least 55 deg | 131 deg | 120 deg | 142 deg | met |
+| VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 82 / 67 deg | 78 / 70 deg | 80 / 63 deg | met |
+| wake-up, PD falling to the first valid decision | at most 20 us | 19.999 us | 19.999 us | 19.999 us | met, with 1 ns to spare |
+| PD falling to the reset's opening (the project's own row) | at most 18 us | 17.5 us | 17.5 us | 17.5 us | met |
+| START during the wake-up hold, RTL in Icarus (the project's own row) | no failure | none | | | met |
+| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.006 uA | met |
+| supply current less sensor and IDAC, converting | at most 80 uA at tt | 35.3 uA | | | met |
+| input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.505 nA | 0.544 nA | 0.482 nA | missed at tt and ss_cold |
+| model agreement; sequencer bench, reset test and flow | | | | | not built yet |
+
+In the channel bench at tt the calibration chose code 146 after 276 cycles, the two conversions
+counted 129 and 233, INT stayed between 0.78 and 1.01 V, and the measured resistance change was
+-10.01 % for a -10 % step. The parts that follow the decision were -847 uV on SNS_TOP and
+-1.4 nA on the IDAC current (sinking less sourcing cycles), which the model will have to carry.
+The largest noise contributors at tt are the VDAC buffer's input pair (0.145 nA each) and the
+single fingers of the IDAC array (0.131 nA each, the extraction names them by number only). The wake-up reads 19.999 us because the first
+decision after the reset opens comes at 19.999 us and every current is settled by then; the
+margin is the hold's, as the plan says.
 
 ## Getting started
 
@@ -62,7 +94,7 @@ above about -75 nA. INT only rises further under a constant input, so a step who
 INT above VREF at any strobe after its forced cycles has rejected its bit and ends there. A
 rejected step that is microamps off therefore lasts a few cycles and INT stays off the rail, while
 one just below the threshold runs nearly its full length. A calibration takes at most 450 cycles,
-and about 280 for the 10 kOhm channel bench at tt.
+and 276 in the 10 kOhm channel bench at tt (CI run of 7b0be01).
 
 A conversion resets the integrator for 2 cycles and then runs N = 256 or 4096 feedback cycles.
 The first feedback cycle is a forced source, counted as a zero, so that the feedback covers
@@ -138,4 +170,18 @@ change has its note in `doc/notes/`.
 
 ## Cost
 
-@@COST@@
+The CI run of 7b0be01 (`.ci/run` on a clean clone of this machine's 8 cores, nothing else
+running) took @@CPU@@ and @@WALL@@, against the budgets of 75 CPU-minutes and 30 minutes. The channel
+bench cost 2.43, 2.42 and 2.67 CPU-s a clock cycle at tt, ss_cold and ff_hot (its own
+`cpu_s_per_cycle`, 829 simulated cycles at tt), against 0.3. A 2-core machine would need more than
+the 120 minutes that CI allows, so this stands in `signoff/pending`.
+
+Three things were cut (`doc/notes/simulation-cost.md`): the VDAC selection tree is single PMOS
+switches and the IDAC decoder has 84 transistors in place of 136, a calibration's rejected steps
+end early (DONE rises at 179 to 181 us for 320 kOhm and 297 to 305 us for the
+others, where every run went to 485 us), and the channel bench stops 3 us after its second DONE (829 cycles at tt,
+where it ran 1015). Two things added cost, because without them the figures were wrong: device
+bypass is off (it held device currents within 0.1 % and showed as tens of nA on the IDAC and as
+count drift), and the transients keep ngspice's trtol of 1 (larger steps flipped the retiming
+flop). The extracted array adds one device a finger, 369 of them with its dummy ring, where the
+schematic had 23 (`doc/notes/extracted-array-cost.md`).

@@ -22,8 +22,10 @@ and no absolute current matters here.
 
 ## Finger
 
-W/L stays 1/16 as in the first cut, because the bias cell copies VGN with 0.5 x 8 um fingers and
-the feedback DAC's full scale follows those copies. So only the area could change. The unit bench
+W/L stays 1/16 as in the first cut, because the bias cell's copies of VGN set the feedback DAC's
+full scale and kept that ratio. So only the area could change. The copies were later redrawn as
+this same single finger repeated with `mult` (see the note on the gate-line copies at the
+corners). The unit bench
 (`benches/array_unit.sp`) places 16 single fingers of each size on a 10-finger reference at 1 uA,
 drains at 0.66 V, and one more finger for the gate capacitance at 10 kHz.
 
@@ -125,8 +127,10 @@ cores), which also caught the planted fault, one B1 finger written as B0 in the 
 
 The array's bench holds every drain at 0.66 V, near VGN's own 0.656 V at tt, which is where the
 steering cells' cascodes keep them, and builds the 256 codes from the 19 segment currents as the decoder combines them. The gate
-capacitance comes from the same deck, by an AC current into VGN at 10 kHz. The bias cell's copies
-add about 20 gates of the first cut's finger to the line, 0.4 pF more.
+capacitance comes from the same deck, by an AC current into VGN at 10 kHz. The copies in the bias
+cell, the feedback DAC, the OTA and the VDAC buffer add about 48 fingers' worth of gate to the
+line, about 1.5 pF more by the figures above, so the whole line is near 11 pF. That is an
+estimate from the finger's capacitance, not a simulated figure.
 
 In the macro's own IDAC bench, a DC sweep of the 256 codes through the decoder and the steering
 cells, the extracted array gives a worst DNL of 0.433 LSB and INL of 0.730 LSB over 20 samples
@@ -139,7 +143,8 @@ The extracted array costs simulation time. The channel bench at tt took 1.57 CPU
 against 1.09 with the schematic (its own cpu_s_per_cycle, ngspice's CPU time over 1014 cycles).
 One nominal run of the IDAC sweep took 85.8 CPU-s against 33.3, and the wake bench at tt 153 CPU-s
 against 92 (user time of `signoff sim`, almost all of it ngspice). The 104 dummies are evaluated like every other device.
-The wake bench's own figures did not move: 50.0 us to the first valid decision and 17.5 us to the
-reset's opening at tt, with either array. In the channel bench at tt the extracted array gave
+The wake bench's own figures did not move at the time (50.0 us to the first valid decision, then
+still read with device bypass, and 17.5 us to the reset's opening at tt, with either array); the
+README gives the later CI figures. In the channel bench at tt the extracted array gave
 code 146, counts 130 and 233 and an error of 1.05 counts (at most 2), and the schematic of the same
 finger code 147, counts 123 and 227 and 0.03 counts.

@@ -2,16 +2,16 @@
 
 **Failed.** The plan asks every integration of the calibration to start with SNS_BOT within 1 mV
 of VREF. The calib bench prints SNS_BOT 50 ns before each step's reset opens, against its value in
-the reset that follows DONE. In the CI run of f5a7db9 (schematic with the array extracted) the
-worst step read 17.2, 47.7 and 87.0 mV at tt for 10 k, 100 k and 320 kOhm, 59.2 mV at ss_cold and
-119.4 mV at ff_hot for 320 kOhm, always in the first step.
+the reset that follows DONE. In the CI run of 7b0be01 (schematic with the array extracted) the
+worst step read 16.8, 45.7 and 81.4 mV at tt for 10 k, 100 k and 320 kOhm, 55.3 mV at ss_cold and
+113.5 mV at ff_hot for 320 kOhm, in the first or second step.
 
 **Cause.** Not a recovery failure. While the integrator is in reset, the OTA carries the whole
 input current through the reset switch, and its input, SNS_BOT, sits at VREF less that current
-over its gm. In the same run at 320 kOhm and tt the offsets follow the trial codes: -87 mV for
-code 128 (11 uA too much), -28 and -9 mV for 64 and 32, -4.6, -2.3, -1.1 and -0.6 mV for 24, 20,
-18 and 17 (0.8 uA down to 0.1 uA too much), and 0.05 mV for the kept code 16. That is about
-5.8 kOhm, the 1/gm that the plan quotes, and the first steps' microamps also take the OTA near its
+over its gm. In the same run at 320 kOhm and tt the offsets follow the trial codes: -81 mV for
+code 128 (11 uA too much), -24 and -8.7 mV for 64 and 32, -4.4, -2.2, -1.1 and -0.6 mV for 24, 20,
+18 and 17 (0.8 uA down to 0.1 uA too much), and 0.04 mV for the kept code 16. That is about
+5.5 kOhm, the 1/gm that the plan quotes, and the first steps' microamps also take the OTA near its
 current limit. The integration that follows carries the same current through C_int, so SNS_BOT
 stays where the reset left it and no charge moves onto the sensor's 20 pF at the switch.
 
