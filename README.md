@@ -171,7 +171,7 @@ change has its note in `doc/notes/`.
 ## Cost
 
 The CI run of 7b0be01 (`.ci/run` on a clean clone of this machine's 8 cores, nothing else
-running) took @@CPU@@ and @@WALL@@, against the budgets of 75 CPU-minutes and 30 minutes. The channel
+running) took 292 CPU-minutes and 64 minutes of wall time (13.4 of them for the planted count fault, run alone at the end), against the budgets of 75 CPU-minutes and 30 minutes. The channel
 bench cost 2.43, 2.42 and 2.67 CPU-s a clock cycle at tt, ss_cold and ff_hot (its own
 `cpu_s_per_cycle`, 829 simulated cycles at tt), against 0.3. A 2-core machine would need more than
 the 120 minutes that CI allows, so this stands in `signoff/pending`.
