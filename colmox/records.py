@@ -50,27 +50,40 @@ def simulate(args, out: Path, jobs: int) -> list:
 def crossings(jobs: int, build: Path, made_on: str) -> str:
     text = ["# Crossings of the specification's ranges", "",
             "Each block's shortest bench, run once at the corners that cross the specification's "
-            "ranges, on the schematic. These runs are outside CI. The lines under each run are what "
-            "`signoff sim` printed, its figures and its verdict on every row that the bench feeds.",
-            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {made_on}."
-            + ("" if jobs else " That record was stopped before it finished, and this page was then "
-               "written by `python3 -m colmox.records crossings --collect` from the runs it had "
-               "finished, each as signoff's own table of its rows."),
+            "ranges, on the schematics with the IDAC unit array extracted from its layout "
+            "(capacitance only), as in CI. These runs are outside CI. The lines under each bench are "
+            "what `signoff sim` printed for it, and the last section holds its verdict on every row "
+            "that the benches feed, with signoff's own table of those rows.",
+            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {made_on}"
+            + (", as one `signoff sim` of all six benches at the five crossings." if jobs else
+               ". That record was stopped before it finished, and this page was then written by "
+               "`python3 -m colmox.records crossings --collect` from the runs it had finished, each "
+               "as signoff's own table of its rows."),
             "", "| corner | process | supply | temperature | R and C |", "|---|---|---|---|---|",
             "| x_ss_cold | ss | 1.62 V | -40 C | typical |",
             "| x_ff_hot_low | ff | 1.62 V | 85 C | typical |",
             "| x_ff_cold_high | ff | 1.98 V | -40 C | typical |",
             "| x_ss_low_rc | ss | 1.62 V | -40 C | low |",
             "| x_ff_high_rc | ff | 1.98 V | 85 C | high |", ""]
+    if not jobs:
+        for bench, block in BLOCK_BENCHES.items():
+            text += [f"## {bench}: {block}", ""]
+            for corner in CROSSINGS:
+                text += [f"{corner}:", "", *collected(build / f"{corner}_{bench}"), ""]
+        return "\n".join(text)
+    folder = build / "all"
+    lines = simulate(["benches/crossings.toml", *BLOCK_BENCHES, "--corner", ",".join(CROSSINGS)],
+                     folder, jobs)
+    command, printed = lines[0], lines[1:]
+    placed = set()
     for bench, block in BLOCK_BENCHES.items():
-        text += [f"## {bench}: {block}", ""]
-        for corner in CROSSINGS:
-            folder = build / f"{corner}_{bench}"
-            if jobs:
-                lines = simulate(["benches/crossings.toml", bench, "--corner", corner], folder, jobs)
-                text += ["```", *lines, "```", ""]
-            else:
-                text += [f"{corner}:", "", *collected(folder), ""]
+        own = [line for line in printed if line.split(" ", 1)[0] == bench]
+        placed.update(own)
+        text += [f"## {bench}: {block}", "", "```", *(own or ["(nothing printed for this bench)"]),
+                 "```", ""]
+    rest = [line for line in printed if line not in placed]
+    text += ["## Rows", "", f"`{command}` printed, besides the lines above:", "", "```", *rest, "```",
+             "", *collected(folder), ""]
     return "\n".join(text)
 
 
@@ -112,7 +125,8 @@ def mismatch(jobs: int, build: Path, made_on: str) -> str:
 
     text = ["# Calibration and count over mismatch", "",
             f"The calib bench at 10 kOhm and 320 kOhm and the count bench, each over {MISMATCH_SAMPLES} "
-            "fixed-seed mismatch samples at tt, on the schematic. These runs are outside CI. A run that "
+            "fixed-seed mismatch samples at tt, on the schematics with the IDAC unit array extracted "
+            "from its layout (capacitance only), as in CI. These runs are outside CI. A run that "
             "gave no figure says so in the table, and its cause is in the printed lines below it.",
             "", f"Made by `make mismatch` (`python3 -m colmox.records mismatch`) on commit {made_on}.",
             "", *rows, "", "## What signoff sim printed", "", "```", *calib, "```", "", "```", *count, "```", ""]
