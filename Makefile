@@ -3,6 +3,7 @@ export PDK ?= sky130A
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CLOCK := build/bench/clock.spice
 
 .PHONY: all netlists setup test unit signoff run clean mismatch crossings
 all: netlists
@@ -11,13 +12,17 @@ all: netlists
 setup:
 	python3 -m pip install --no-cache-dir --quiet -r requirements.txt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(CLOCK)
 
 # xschem wants a writable HOME with .xschem in it
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt line"; rm -f $@; exit 1; }
+
+# The benches' clock, every edge listed (ngspice's PULSE source misses some edges' breakpoints)
+$(CLOCK): benches/clock.py
+	python3 benches/clock.py $@
 
 # Sequencer library for d_cosim
 RTL := rtl/colmox_seq.sv rtl/colmox_seq_cosim.sv

@@ -16,8 +16,11 @@ vbench vbench 0 {vbench}
 ibias vbench ibias 1u
 ribias vbench ibias 10g
 
-* 1 MHz clock, rising at whole microseconds
-vclk clk_src 0 pulse(0 {vddd} {tclk} 1n 1n {tclk/2-1n} {tclk})
+* 1 MHz clock, rising at whole microseconds, written by benches/clock.py (make builds it) with
+* every edge listed: ngspice 45's PULSE source misses the breakpoints of some edges, and the
+* solver's first step there was long enough to flip the comparator's latch and the retiming flop.
+* tclk above is its period.
+.include ../build/bench/clock.spice
 rclk clk_src clk 100
 
 * sequencer (RTL through d_cosim), pins bridged at the VDDD levels
