@@ -106,3 +106,20 @@ a CLK rise, 0.34 ns long with CLK at 0.61 V, the comparator's output latch (held
 low) and the retiming flop (PHI2 still high) both took their other state. Two more buffers before
 PHI1, tried on a copy, did not stop it, so it is the solver's step across the edge, not a race
 between the phases.
+
+**Later, Gear integration.** If the flips at CLK rises came from the trapezoidal rule's ringing,
+Gear integration would stop them and let the steps grow. It does not. `signoff sim` of a copy of
+the configuration with `klu bypass=0 method=gear xtrtol=7`, and with `xtrtol=3`, on commit
+8168ae4 at tt with the extracted array (five runs at once on the 8 cores):
+
+| bench | options | retimed decision away from a CLK fall | CPU-s |
+|---|---|---|---|
+| count | `klu bypass=0` (the configuration) | stopped at 637 CPU-s, unfinished | |
+| count | `method=gear xtrtol=7` | the sink's steering line, 2 times, first at 78 us | 527 |
+| count | `method=gear xtrtol=3` | the sink's steering line, 8 times, first at 42 us | 602 |
+| wake | `method=gear xtrtol=7` | BIT, 3 times, first at 59 us | 305 |
+| wake | `method=gear xtrtol=3` | BIT, once, at 122 us | 334 |
+
+Every Gear run was voided by its post, and even where it finished its cost was within a fifth of
+the configuration's, because Gear's steps cost more. The transients stay on the trapezoidal rule
+at trtol = 1.
