@@ -132,7 +132,7 @@ feedback switches half a cycle after the strobe whatever the comparator's resolu
 | `xschem/` | leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/` | the levels above (colmox_idac, colmox_integrator, colmox_vdac, colmox_core), with the `cw_` wire loads |
 | `rtl/` | the sequencer and its d_cosim view |
-| `benches/` | ngspice decks and the shared harness (supplies, reference, IBIAS, clock, sequencer, sensor model) |
+| `benches/` | ngspice decks, the shared harness (supplies, reference, IBIAS, clock, sequencer, sensor model) and `clock.py`, which writes the clock source that the harness includes |
 | `layout/` | the Magic script that draws the IDAC unit array, and the script that plots it |
 | `colmox/` | the count routine (`bitstream.py`), the benches' post scripts (`posts.py`, `array.py`, `noise.py`) and the runs kept outside CI (`records.py`) |
 | `tests/` | unit tests, the sequencer's Icarus tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -163,8 +163,10 @@ change has its note in `doc/notes/`.
   millivolts away (`doc/notes/sns-bot-at-step-start.md`).
 - The IDAC's unit finger is 0.62 um by 9.92 um, the largest that keeps the gate line near 10 pF.
   It spreads by 3.0 % at ss_cold against the plan's 2 % (`doc/idac_array.md`).
-- Every transient runs without device bypass and at ngspice's trtol of 1, which its XSPICE devices
-  impose, because larger steps flipped the retiming flop at CLK rises (`doc/notes/simulation-cost.md`).
+- Every transient runs without device bypass and at ngspice's own trtol of 7 (`xtrtol`), with the
+  benches' clock written out edge by edge by `benches/clock.py`: ngspice's PULSE source missed the
+  breakpoints of some edges, and the long steps there flipped the retiming flop
+  (`doc/notes/clock-edge-breakpoints.md`).
 - Every copy of the IDAC gate line is the array's single finger repeated with `mult`, so the
   feedback currents follow the drawn array at every corner (`doc/notes/gate-line-copies-at-corners.md`).
 

@@ -22,3 +22,8 @@ in 180 cycles (2 to 5 times at xtrtol = 3, 4 and 5, none at 2), and the count be
 4 times at xtrtol = 2. The transients now run without bypass at ngspice's trtol of 1 (see
 `simulation-cost.md`), and the count, channel and wake posts void any run whose retimed decision
 changes away from a CLK fall.
+
+**Cause found later.** Every such flip fell on a CLK rising edge whose breakpoint ngspice's PULSE
+source had missed, where the solver's first step was some 450 ps long. The benches' clock now
+lists every edge in a PWL source, and the transients run at `xtrtol=7` with no flip at tt
+(`clock-edge-breakpoints.md`).

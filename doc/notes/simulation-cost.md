@@ -123,3 +123,8 @@ the configuration with `klu bypass=0 method=gear xtrtol=7`, and with `xtrtol=3`,
 Every Gear run was voided by its post, and even where it finished its cost was within a fifth of
 the configuration's, because Gear's steps cost more. The transients stay on the trapezoidal rule
 at trtol = 1.
+
+**Later, the clock's breakpoints.** The flips at larger steps came from clock edges whose
+breakpoints the PULSE source missed (`clock-edge-breakpoints.md`). With the clock listed edge by
+edge, the transients run at `xtrtol=7` again; at tt the count bench took 334 CPU-s against 783 at
+trtol = 1, and the three calib runs 719 against 1695, with every count, code and decision the same.
