@@ -129,9 +129,10 @@ Review of the first cut
      - serious
      - The netlist and the stimulus were simplified (see the note on simulation cost), the
        calibration's rejected steps end early, and the channel bench stops 3 us after its second
-       DONE. Device bypass and the larger time steps had to go, because both gave wrong figures,
-       and the extracted array adds one device a finger, so the budget is not met; it stands in
-       the pending list.
+       DONE. Device bypass had to go, because it gave wrong figures. The larger time steps came
+       back once the benches' clock listed every edge with corners inside it (see the note on the
+       clock's breakpoints). The extracted array adds one device a finger, and the budget is not
+       met; it stands in the pending list.
      - The channel bench prints ``cpu_s_per_cycle``; ``.ci/run`` prints the CPU time of everything
        it ran, and the README quotes both.
    * - 11
