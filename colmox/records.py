@@ -96,17 +96,35 @@ def collected(folder: Path) -> list:
 
 
 def sample_figures(folder: Path) -> dict:
+    """A run's figures: those ngspice printed, then those its post printed (the count's ones)."""
     log = folder / "run.log"
     if not log.exists():
         raise RecordError(f"{folder}: no run log")
-    return figures(log)
+    found = figures(log)
+    post = folder / "post.log"
+    if post.exists():
+        found.update(figures(post))
+    return found
+
+
+def printed(args, folder: Path, jobs: int) -> list:
+    """signoff sim's lines, kept beside its runs so that a later --collect can quote them."""
+    kept = folder.parent / f"{folder.name}.printed.txt"
+    if jobs:
+        lines = simulate(args, folder, jobs)
+        kept.write_text("\n".join(lines) + "\n")
+        return lines
+    if not kept.exists():
+        raise RecordError(f"{kept}: no lines kept from the record's run")
+    return kept.read_text().splitlines()
 
 
 def mismatch(jobs: int, build: Path, made_on: str) -> str:
-    calib = simulate(["signoff/colmox.toml", "calib", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES),
-                      "--at", "rbase=10e3,320e3"], build / "calib", jobs)
-    count = simulate(["signoff/colmox.toml", "count", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES)],
-                     build / "count", jobs)
+    build.mkdir(parents=True, exist_ok=True)
+    calib = printed(["signoff/colmox.toml", "calib", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES),
+                     "--at", "rbase=10e3,320e3"], build / "calib", jobs)
+    count = printed(["signoff/colmox.toml", "count", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES)],
+                    build / "count", jobs)
 
     rows = ["| sample | code, 10 kOhm | residual, 10 kOhm | code, 320 kOhm | residual, 320 kOhm | count |",
             "|---|---|---|---|---|---|"]
@@ -123,13 +141,18 @@ def mismatch(jobs: int, build: Path, made_on: str) -> str:
         cells.append(f"{ones:.0f}" if ones is not None else "no result")
         rows.append("| " + " | ".join(cells) + " |")
 
+    made = f"Made by `make mismatch` (`python3 -m colmox.records mismatch`) on commit {made_on}."
+    if not jobs:
+        made += (" This page was then written again by `python3 -m colmox.records mismatch --collect` "
+                 "from that run's folders and the lines it kept, simulating nothing.")
     text = ["# Calibration and count over mismatch", "",
             f"The calib bench at 10 kOhm and 320 kOhm and the count bench, each over {MISMATCH_SAMPLES} "
             "fixed-seed mismatch samples at tt, on the schematics with the IDAC unit array extracted "
             "from its layout (capacitance only), as in CI. These runs are outside CI. A run that "
-            "gave no figure says so in the table, and its cause is in the printed lines below it.",
-            "", f"Made by `make mismatch` (`python3 -m colmox.records mismatch`) on commit {made_on}.",
-            "", *rows, "", "## What signoff sim printed", "", "```", *calib, "```", "", "```", *count, "```", ""]
+            "gave no figure says so in the table, and its cause is in the printed lines below it. "
+            "The count is the ones of the feedback actually applied, from the count bench's post.",
+            "", made, "", *rows, "", "## What signoff sim printed", "", "```", *calib, "```", "", "```",
+            *count, "```", ""]
     return "\n".join(text)
 
 
@@ -138,17 +161,19 @@ def main(argv=None) -> int:
     parser.add_argument("record", choices=["crossings", "mismatch"])
     parser.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--collect", metavar="COMMIT",
-                        help="crossings only: write the record from the run folders that a stopped "
-                             "record left, made on COMMIT, and simulate nothing")
+                        help="write the record from the run folders that an earlier record left, "
+                             "made on COMMIT, and simulate nothing")
     args = parser.parse_args(argv)
     build = ROOT / "build" / args.record
     if args.collect:
-        if args.record != "crossings":
-            print("error: --collect is for crossings", file=sys.stderr)
+        record = crossings if args.record == "crossings" else mismatch
+        try:
+            text = record(0, build, args.collect)
+        except (RecordError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
             return 1
-        text = crossings(0, build, args.collect)
-        (ROOT / "doc" / "crossings.md").write_text(text)
-        print("wrote doc/crossings.md")
+        (ROOT / "doc" / f"{args.record}.md").write_text(text)
+        print(f"wrote doc/{args.record}.md")
         return 0
     try:
         made_on = commit()
