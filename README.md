@@ -24,7 +24,7 @@ IBIAS ─► idac_array reference ─► bias copies for fbdac, ota, vdac_buffer
 
 ## Results
 
-Every figure below comes from the CI run of 7b0be01 (`.ci/run` on a clean clone with an empty
+Every figure below comes from the CI run of 0f7fdc1 (`.ci/run` on a clean clone with an empty
 HOME), on transistors: schematics with junction areas and estimated wire loads, with the IDAC unit
 array extracted from its layout (capacitance only) in every bench that holds it. Nothing comes
 from the model, which is not built yet. `make test` prints every row at every corner; what is
@@ -32,10 +32,10 @@ still open stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 58.8 / 24.5 nA | 32.2 / 21.8 / 28.8 nA | met |
+| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.6 / 58.8 / 24.5 nA | 32.2 / 21.8 / 28.8 nA | met |
 | 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 192 | met |
-| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 1.17 | met |
-| IDAC cycle-mean wander in the channel (the project's own row) | at most 10 nA at tt | 6.4 nA | | | met |
+| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 1.20 | met |
+| IDAC cycle-mean wander in the channel (the project's own row) | at most 10 nA at tt | 6.4 nA | 3.5 nA, printed | 1.9 nA, printed | met |
 | IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.42 / 0.64 LSB | | | met |
 | array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | met; DRC clean and LVS match |
 | integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | met |
@@ -68,7 +68,14 @@ Two commands, from a fresh clone on a machine with the tools below:
 | `make test` | the same set-up (the array drawn by Magic included), the unit tests, then `signoff run` on the drawn array's configuration and on the macro's: every bench at every corner. CI runs this through `.ci/run` |
 
 `make mismatch` and `make crossings` run the records kept outside CI (`doc/mismatch.md`,
-`doc/crossings.md`).
+`doc/crossings.md`), both last made on commit 54aacc3 with the IDAC array extracted. Over 20
+mismatch samples at tt the calibration chose codes 143 to 150 at 10 kOhm with residuals of 0.2 to
+46.3 nA, and code 16 at 320 kOhm with 3.4 to 61.0 nA, all within 100 nA; the 256-cycle count of
+1.000 uA read 189 to 195, since the feedback source current spreads from 1.945 to 2.131 uA (the
+count rows are judged at the nominal sample only). At the five crossings of the specification's
+ranges every block's shortest bench holds its rows, counts 191 and 192 included, except the
+wake-up at ff and 85 C with 1.62 V (168 us) and with 1.98 V and high R and C (176 us), which stands
+in `signoff/pending`.
 
 Tools the project needs, all on the PATH: `signoff` (the project's sign-off), ngspice 45 with
 XSPICE and `vlnggen`, xschem, Magic, Verilator, Icarus Verilog, GNU make, Python 3 (NumPy and
@@ -172,18 +179,27 @@ change has its note in `doc/notes/`.
 
 ## Cost
 
-The CI run of 7b0be01 (`.ci/run` on a clean clone of this machine's 8 cores, nothing else
-running) took 292 CPU-minutes and 64 minutes of wall time (13.4 of them for the planted count fault, run alone at the end), against the budgets of 75 CPU-minutes and 30 minutes. The channel
-bench cost 2.43, 2.42 and 2.67 CPU-s a clock cycle at tt, ss_cold and ff_hot (its own
-`cpu_s_per_cycle`, 829 simulated cycles at tt), against 0.3. A 2-core machine would need more than
-the 120 minutes that CI allows, so this stands in `signoff/pending`.
+The CI run of 0f7fdc1 (`.ci/run` on a clean clone on this machine's 8 cores, nothing else running)
+took 103 CPU-minutes and 22.6 minutes of wall time, of which the macro's benches took 17.8 minutes
+and its planted count fault, run alone after them, 4.2; the budgets are 75 CPU-minutes and 30
+minutes. The channel bench cost 0.78, 0.92 and 0.75 CPU-s a clock cycle at tt, ss_cold and ff_hot
+(its own `cpu_s_per_cycle`, 829 to 837 simulated cycles), against 0.3. On a 2-core machine the same
+CPU time needs at least 52 minutes of the 120 that CI allows, before the model's agree bench and two
+more faults are added. The CPU budget and the channel's stand in `signoff/pending`.
 
-Three things were cut (`doc/notes/simulation-cost.md`): the VDAC selection tree is single PMOS
-switches and the IDAC decoder has 84 transistors in place of 136, a calibration's rejected steps
-end early (DONE rises at 179 to 181 us for 320 kOhm and 297 to 305 us for the
-others, where every run went to 485 us), and the channel bench stops 3 us after its second DONE (829 cycles at tt,
-where it ran 1015). Two things added cost, because without them the figures were wrong: device
-bypass is off (it held device currents within 0.1 % and showed as tens of nA on the IDAC and as
-count drift), and the transients keep ngspice's trtol of 1 (larger steps flipped the retiming
-flop). The extracted array adds one device a finger, 369 of them with its dummy ring, where the
-schematic had 23 (`doc/notes/extracted-array-cost.md`).
+The previous CI run, of 7b0be01, took 292 CPU-minutes and 64 minutes, with the channel at 2.42 to
+2.67 CPU-s a cycle. What changed: the benches' clock lists every edge, with corners inside each,
+because ngspice's PULSE source missed the breakpoints of some edges, and the long steps there had
+flipped the comparator's latch and the retiming flop whenever trtol was above 1; with that, the
+transients run at ngspice's own trtol of 7 again, and every figure at tt stayed within its
+resolution (`doc/notes/clock-edge-breakpoints.md`).
+
+Earlier cuts (`doc/notes/simulation-cost.md`): the VDAC selection tree is single PMOS switches and
+the IDAC decoder has 84 transistors in place of 136, a calibration's rejected steps end early (DONE
+rises at 179 to 181 us for 320 kOhm and 297 to 305 us for the others, where every run went to 485
+us), and the channel bench stops 3 us after its second DONE (829 cycles at tt, where it ran 1015).
+Device bypass stays off, because it held device currents within 0.1 % and showed as tens of nA on
+the IDAC and as count drift. Gear integration was tried and dropped. The extracted array adds one
+device a finger, 369 of them with its dummy ring, where the schematic had 23 and raised the
+channel's cost at tt from 1.09 to 1.57 CPU-s a cycle when it was drawn
+(`doc/notes/extracted-array-cost.md`).

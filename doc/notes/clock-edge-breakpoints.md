@@ -40,31 +40,38 @@ benches/crossings.toml wake --corner x_ff_cold_high`, three runs at once beside 
 wake-up of 18.999 us with no flip, for 252 CPU-s against 296 CPU-s for the voided run with the
 edge-only clock; corners at nine instants in each edge gave the same figures for 277 CPU-s.
 
-**Figures unchanged.** Each transient bench at tt with the extracted array and the new clock, at
-trtol = 1 (`klu bypass=0`) and at `klu bypass=0 xtrtol=7`, `signoff sim` of a copy of the
-configuration on commit 8168ae4 with the clock change, up to 16 runs at once on the 8 cores (other
-runs sharing the machine, so the CPU times are loaded ones):
+**Figures unchanged.** Each transient bench at tt with the extracted array, at trtol = 1 (`klu
+bypass=0`) and at `klu bypass=0 xtrtol=7`, both with the edge-by-edge clock before the corners
+inside each edge were added (`signoff sim` of a copy of the configuration on commit 8168ae4 with
+that clock, up to 16 runs at once on the 8 cores, so the CPU times are loaded ones), and the CI run
+of 0f7fdc1, which has the final clock and `xtrtol=7` (`.ci/run` on a clean clone, nothing else
+running; its power-down bench runs at ff_hot only):
 
-| bench | figure | trtol = 1 | xtrtol = 7 |
-|---|---|---|---|
-| count | applied ones / sequencer count | 192 / 192 | 192 / 192 |
-| count | source / sink current | 1.9984 / 1.9998 uA | 1.9984 / 1.9998 uA |
-| count | CPU-s | 783 | 334 |
-| calib | code at 10 k / 100 k / 320 kOhm | 146 / 50 / 16 | 146 / 50 / 16 |
-| calib | residual at 10 k / 100 k / 320 kOhm | 15.62 / 22.217 / 29.126 nA | 15.61 / 22.201 / 29.085 nA |
-| calib | SNS_BOT at a step's start, largest | 16.820 / 45.717 / 81.446 mV | 16.818 / 45.717 / 81.443 mV |
-| calib | every step's code and decision | | the same |
-| calib | CPU-s, three runs | 1695 | 719 |
-| wake | wake-up / settled / reset release | 19.999 / 18.999 / 17.501 us | 19.999 / 18.999 / 17.501 us |
-| wake | CPU-s | 386 | 183 |
-| supply | supply current less sensor and IDAC | 35.329 uA | 35.342 uA |
-| supply | CPU-s | 184 | 82 |
-| pdown | power-down current | 0.00059 uA | 0.00068 uA |
-| channel | code / counts / count error | CHANNEL_BASE | 146 / 130, 233 / 1.036 |
-| channel | IDAC wander / decision-following IDAC and SNS_TOP | CHANNEL_BASE_FOLLOW | 6.43 nA / -1.43 nA, -841 uV |
-| channel | CPU-s a cycle | CHANNEL_BASE_CPU | 1.02 |
+| bench | figure | trtol = 1 | xtrtol = 7 | CI run of 0f7fdc1 |
+|---|---|---|---|---|
+| count | applied ones / sequencer count | 192 / 192 | 192 / 192 | 192 / 192 |
+| count | source / sink current | 1.9984 / 1.9998 uA | 1.9984 / 1.9998 uA | 1.9984 / 1.9998 uA |
+| count | CPU-s | 783 | 334 | |
+| calib | code at 10 k / 100 k / 320 kOhm | 146 / 50 / 16 | 146 / 50 / 16 | 146 / 50 / 16 |
+| calib | residual at 10 k / 100 k / 320 kOhm | 15.62 / 22.217 / 29.126 nA | 15.61 / 22.201 / 29.085 nA | 15.60 / 22.184 / 29.108 nA |
+| calib | SNS_BOT at a step's start, largest | 16.820 / 45.717 / 81.446 mV | 16.818 / 45.717 / 81.443 mV | 16.808 / 45.708 / 81.433 mV |
+| calib | every step's code and decision | | the same | |
+| calib | CPU-s, three runs | 1695 | 719 | |
+| wake | wake-up / settled / reset release | 19.999 / 18.999 / 17.501 us | 19.999 / 18.999 / 17.501 us | 19.999 / 18.999 / 17.501 us |
+| wake | CPU-s | 386 | 183 | |
+| supply | supply current less sensor and IDAC | 35.329 uA | 35.342 uA | 35.336 uA |
+| supply | CPU-s | 184 | 82 | |
+| pdown | power-down current | 0.00059 uA | 0.00068 uA | |
+| channel | code / counts / count error | 146 / 129, 233 / 0.021 | 146 / 130, 233 / 1.036 | 146 / 129, 233 / 0.021 |
+| channel | measured resistance change | -10.006 % | -9.910 % | -10.006 % |
+| channel | IDAC wander / decision-following IDAC and SNS_TOP | 6.42 nA / -1.44 nA, -847 uV | 6.43 nA / -1.43 nA, -841 uV | 6.39 nA / -1.44 nA, -847 uV |
+| channel | CPU-s a cycle | 1.83 | 1.02 | 0.78 |
 
-Every count, code and decision is the same; the residuals move by at most 0.04 nA against a limit of
-100 nA, the supply current by 0.013 uA, and the power-down current, a leakage of well under a
-nanoampere, by 0.09 nA against a limit of 1 uA. The CI run of 7b0be01, with the PULSE clock at trtol
-= 1, read the same codes and counts at tt (channel 146, 129 and 233).
+Every calibrated code is the same in all three, and every step's decision in the first two. With the
+edge-only clock at `xtrtol=7` the channel's first conversion counted one more, 130 against 129,
+which moved its count error from 0.02 to 1.04 counts, one count being the conversion's resolution;
+with the corners inside each edge it counts 129 again, and its other figures lie within 0.03 nA and
+0.2 uV of the reference's. The residuals move by at most 0.04 nA against a limit of 100 nA, the
+supply current by 0.013 uA, and the power-down current, a leakage of under a nanoampere, by 0.09 nA
+against a limit of 1 uA. The CI run of 7b0be01, with the PULSE clock at trtol = 1, read the same
+codes and counts at tt.
