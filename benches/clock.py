@@ -7,10 +7,10 @@ gives each edge its breakpoints. The waveform is the PULSE source's: 0 to VDDD, 
 at 1 us, 1 ns linear edges, 500 ns apart.
 
 Each edge also has corners on its own line at 0.1 and 0.3 ns and one 1 ns after its end, which
-change nothing in the waveform. After each breakpoint ngspice's step is at most a tenth of the
-time to the next, so the steps stay within 10 to 100 ps while the clock generator, the comparator
-and the retiming flop switch, where steps of 0.2 ns at ff with -40 C and 1.98 V let the comparator's
-latch and the flop take their other state.
+change nothing in the waveform. After each breakpoint ngspice's first step is at most a tenth of
+the time to the next one, here 10, 20, 70 and 100 ps, while the clock generator, the comparator and
+the retiming flop switch; with only the edge's own two corners, steps of 0.2 ns at ff with -40 C
+and 1.98 V let the comparator's latch and the flop take their other state.
 
     python3 benches/clock.py OUT [CYCLES]
 """

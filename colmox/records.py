@@ -54,44 +54,37 @@ def crossings(jobs: int, build: Path, made_on: str) -> str:
             "(capacitance only), as in CI. These runs are outside CI. The lines under each bench are "
             "what `signoff sim` printed for it, and the last section holds its verdict on every row "
             "that the benches feed, with signoff's own table of those rows.",
-            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {made_on}"
-            + (", as one `signoff sim` of all six benches at the five crossings." if jobs else
-               ". That record was stopped before it finished, and this page was then written by "
-               "`python3 -m colmox.records crossings --collect` from the runs it had finished, each "
-               "as signoff's own table of its rows."),
+            "", f"Made by `make crossings` (`python3 -m colmox.records crossings`) on commit {made_on}, "
+            "as one `signoff sim` of all six benches at the five crossings."
+            + ("" if jobs else " This page was then written again by `python3 -m colmox.records "
+               "crossings --collect` from that run's folder and the lines it kept, simulating nothing."),
             "", "| corner | process | supply | temperature | R and C |", "|---|---|---|---|---|",
             "| x_ss_cold | ss | 1.62 V | -40 C | typical |",
             "| x_ff_hot_low | ff | 1.62 V | 85 C | typical |",
             "| x_ff_cold_high | ff | 1.98 V | -40 C | typical |",
             "| x_ss_low_rc | ss | 1.62 V | -40 C | low |",
             "| x_ff_high_rc | ff | 1.98 V | 85 C | high |", ""]
-    if not jobs:
-        for bench, block in BLOCK_BENCHES.items():
-            text += [f"## {bench}: {block}", ""]
-            for corner in CROSSINGS:
-                text += [f"{corner}:", "", *collected(build / f"{corner}_{bench}"), ""]
-        return "\n".join(text)
     folder = build / "all"
-    lines = simulate(["benches/crossings.toml", *BLOCK_BENCHES, "--corner", ",".join(CROSSINGS)],
-                     folder, jobs)
-    command, printed = lines[0], lines[1:]
+    lines = printed(["benches/crossings.toml", *BLOCK_BENCHES, "--corner", ",".join(CROSSINGS)],
+                    folder, jobs)
+    command, said = lines[0], lines[1:]
     placed = set()
     for bench, block in BLOCK_BENCHES.items():
-        own = [line for line in printed if line.split(" ", 1)[0] == bench]
+        own = [line for line in said if line.split(" ", 1)[0] == bench]
         placed.update(own)
         text += [f"## {bench}: {block}", "", "```", *(own or ["(nothing printed for this bench)"]),
                  "```", ""]
-    rest = [line for line in printed if line not in placed]
+    rest = [line for line in said if line not in placed]
     text += ["## Rows", "", f"`{command}` printed, besides the lines above:", "", "```", *rest, "```",
              "", *collected(folder), ""]
     return "\n".join(text)
 
 
 def collected(folder: Path) -> list:
-    """signoff's table of rows from a run folder that an earlier, stopped record left."""
+    """signoff's table of rows from a record's run folder."""
     table = folder / "spec" / "table.md"
     if not table.exists():
-        return ["Not run: the record was stopped before this run finished."]
+        return ["No table of rows: the run did not finish."]
     return table.read_text().splitlines()
 
 
@@ -112,6 +105,7 @@ def printed(args, folder: Path, jobs: int) -> list:
     kept = folder.parent / f"{folder.name}.printed.txt"
     if jobs:
         lines = simulate(args, folder, jobs)
+        kept.parent.mkdir(parents=True, exist_ok=True)
         kept.write_text("\n".join(lines) + "\n")
         return lines
     if not kept.exists():
@@ -120,7 +114,6 @@ def printed(args, folder: Path, jobs: int) -> list:
 
 
 def mismatch(jobs: int, build: Path, made_on: str) -> str:
-    build.mkdir(parents=True, exist_ok=True)
     calib = printed(["signoff/colmox.toml", "calib", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES),
                      "--at", "rbase=10e3,320e3"], build / "calib", jobs)
     count = printed(["signoff/colmox.toml", "count", "--corner", "tt", "--samples", str(MISMATCH_SAMPLES)],

@@ -39,3 +39,27 @@ def test_collect_marks_a_run_without_figures(tmp_path):
     assert "| 3 | no result | no result | no result | no result | 189 |" in text
     assert "| 4 | no result | no result | no result | no result | no result |" in text
     assert "--collect" in text
+
+
+def test_crossings_collect_groups_the_kept_lines_by_bench(tmp_path):
+    build = tmp_path / "crossings"
+    build.mkdir()
+    (build / "all.printed.txt").write_text(
+        "signoff sim benches/crossings.toml idac ota vbuf pdown wake count\n"
+        "wake x_ss_cold: wakeup_us=19.999\n"
+        "count x_ss_cold: ones=192\n"
+        "row wakeup, met on the schematic: 19.999 us\n")
+    text = records.crossings(0, build, "0000000")
+    wake = text.index("## wake:")
+    count = text.index("## count:")
+    rows = text.index("## Rows")
+    assert wake < text.index("wake x_ss_cold: wakeup_us=19.999") < count
+    assert count < text.index("count x_ss_cold: ones=192") < rows
+    assert rows < text.index("row wakeup, met") and "--collect" in text
+    assert "(nothing printed for this bench)" in text[:wake]
+    assert "No table of rows" in text
+
+
+def test_crossings_collect_without_kept_lines_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.crossings(0, tmp_path / "crossings", "0000000")
