@@ -68,6 +68,11 @@ unit:
 run: setup all
 	signoff sim signoff/colmox.toml channel --corner tt
 
+# The sequencer from RTL to GDS in the kit's OpenROAD flow, and its final timing
+.PHONY: flow
+flow:
+	signoff sim signoff/colmox.toml flow --corner tt
+
 # Records kept outside CI: calibration and count over 20 mismatch samples, and each block's
 # shortest bench at the crossings of the specification's ranges
 mismatch: setup all

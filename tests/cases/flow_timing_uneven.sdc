@@ -1,0 +1,8 @@
+current_design colmox_seq
+create_clock -name clk -period 1000.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -net_delay -early -clock 0.9600
+set_timing_derate -net_delay -early -data 0.9500
+set_timing_derate -cell_delay -late 1.0700
+set_timing_derate -net_delay -late 1.0500
