@@ -68,6 +68,7 @@ let ti = idriver / (1 - idriver)
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
+wrdata ota_loop.data loop_db loop_phase
 
 meas ac loop_peak max loop_db
 meas ac upper_crossing when loop_db = 0 fall = last

@@ -92,6 +92,7 @@ foreach code_value 0 14 31
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
+  wrdata vbuf_loop_code{$code_value}.data loop_db loop_phase
   meas ac crossover_hz when loop_db=0
   meas ac crossover_deg find loop_phase at=crossover_hz
   let pm_code = 180 + crossover_deg

@@ -52,7 +52,9 @@ def report(params, result) -> None:
     print(f"rerr_worst_rbase_ohm = {result.rerr_worst_rbase_ohm:.6g}")
     print(f"rerr_worst_change_pct = {result.rerr_worst_change_pct:.6g}")
     print(f"resolution_na = {result.resolution_na:.6g}")
-    print(f"# noise_na and dr_db are estimates from .noise (the file's input-referred density), "
+    print(f"# noise_na (the noise's mean over a conversion), count_noise_na (the counts' error "
+          f"with noise drawn, quantisation dither included) and dr_db are estimates from .noise (the file's input-referred density), "
           f"over {readout.NOISE_REPEATS} conversions at {readout.NOISE_BASELINE / 1e3:.0f} kOhm")
     print(f"noise_na = {result.noise_na:.6g}")
+    print(f"count_noise_na = {result.count_noise_na:.6g}")
     print(f"dr_db = {result.dr_db:.6g}")

@@ -53,6 +53,7 @@ class Sweep:
     rerr_worst_change_pct: float
     resolution_na: float
     noise_na: float
+    count_noise_na: float
     dr_db: float
 
 
@@ -84,17 +85,20 @@ def resistance_errors(params, baselines=BASELINES, changes_pct=CHANGES_PCT, pair
 
 
 def noise_error(params, cycles=SWEEP_CYCLES, repeats=NOISE_REPEATS, seed=SEED + 1):
-    """RMS error of the estimated current at 100 kOhm, noise drawn against none, in A.
+    """RMS of the drawn noise's mean over a conversion, and the RMS error of the estimated current
+    at 100 kOhm with noise drawn against none (that noise and the quantisation it dithers), in A.
 
-    An estimate from .noise.
+    Both are estimates from .noise.
     """
     top = params.vdac_v[loop.vdac_code(params, NOISE_BASELINE)]
     code = loop.calibrate(params, NOISE_BASELINE, top)
     clean = loop.convert(params, loop.channel(params, NOISE_BASELINE, top, code), cycles).ones
     point = loop.channel(params, np.full(repeats, NOISE_BASELINE), top, code)
-    noisy = loop.convert(params, point, cycles, noise.draw(params, repeats, cycles, seed)).ones
+    drawn = noise.draw(params, repeats, cycles, seed)
+    noisy = loop.convert(params, point, cycles, drawn).ones
     error = current_estimate(code, noisy, cycles) - current_estimate(code, clean, cycles)
-    return float(np.sqrt(np.mean(error ** 2)))
+    mean = drawn.mean(axis=1)
+    return float(np.sqrt(np.mean(mean ** 2))), float(np.sqrt(np.mean(error ** 2)))
 
 
 def sweep(params, baselines=BASELINES, changes_pct=CHANGES_PCT, pairs=SWEEP_PAIRS,
@@ -103,7 +107,7 @@ def sweep(params, baselines=BASELINES, changes_pct=CHANGES_PCT, pairs=SWEEP_PAIR
     error, baseline, change = resistance_errors(params, baselines, changes_pct, pairs)
     worst = int(np.argmax(error))
     resolution = (params.source_a + params.sink_a) / SWEEP_CYCLES
-    noise_rms = noise_error(params, repeats=repeats)
+    noise_rms, count_noise = noise_error(params, repeats=repeats)
     floor = np.sqrt(noise_rms ** 2 + resolution ** 2 / 12)
     result = Sweep(
         rerr_pct=float(error[worst]),
@@ -111,6 +115,7 @@ def sweep(params, baselines=BASELINES, changes_pct=CHANGES_PCT, pairs=SWEEP_PAIR
         rerr_worst_change_pct=float(change[worst]),
         resolution_na=1e9 * resolution,
         noise_na=1e9 * noise_rms,
+        count_noise_na=1e9 * count_noise,
         dr_db=float(20 * np.log10(FULL_SCALE / floor)),
     )
     if not all(np.isfinite(value) for value in vars(result).values()):

@@ -204,7 +204,7 @@ def test_resistance_error_ideal():
     result = readout.sweep(ideal_with(), pairs=1, repeats=10)
     assert result.rerr_pct < 0.1
     assert result.resolution_na == pytest.approx(4000 / 4096)
-    assert result.noise_na == 0
+    assert result.noise_na < 1e-6
     assert result.dr_db == pytest.approx(20 * np.log10(2e-6 / (4e-6 / 4096 / np.sqrt(12))))
 
 
@@ -260,7 +260,9 @@ def test_noise_figure_known_answer():
     # 3 nA rms over a 4096-cycle conversion, well above the count's 0.28 nA
     density = 3e-9 * np.sqrt(2 * 4096e-6)
     p = ideal_with(noise_frequency_hz=[1.0, 1e6], noise_density_a=[density, density])
-    assert readout.noise_error(p, repeats=1000) == pytest.approx(3e-9, rel=0.08)
+    mean, counted = readout.noise_error(p, repeats=1000)
+    assert mean == pytest.approx(3e-9, rel=0.08)
+    assert counted == pytest.approx(3e-9, rel=0.08)
 
 
 # Parameter file
@@ -326,7 +328,7 @@ def test_sweep_command_prints_every_figure():
     names = [line.split(" = ")[0] for line in run.stdout.splitlines() if " = " in line
              and not line.startswith("#")]
     assert names == ["rerr_pct", "rerr_worst_rbase_ohm", "rerr_worst_change_pct", "resolution_na",
-                     "noise_na", "dr_db"]
+                     "noise_na", "count_noise_na", "dr_db"]
     assert "estimates from .noise" in run.stdout
 
 

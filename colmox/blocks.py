@@ -1,0 +1,238 @@
+"""Block simulations that give the model its parameters, run through signoff's header and netlist."""
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from colmox import bitstream
+from colmox.noise import NoiseError, read_ascii_raw
+from colmox.posts import CLOCK_PERIOD, PostError, cycle_means, figures, need
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+VREF = 0.9
+FEEDBACK = 2e-6
+IDAC_LSB = 100e-9
+
+# ngspice start-up lines, as signoff gives its own runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+# the agreement point, as in the agree bench's transistor deck
+AGREE_RBASE = 10e3
+AGREE_VCODE = 12
+AGREE_ICODE = 150
+FOLLOW_CYCLES = 80
+FOLLOW_SETTLE = 20
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def inline(path: Path, root: Path = ROOT, depth: int = 0) -> list:
+    """A deck's lines with its includes read in, each relative to the file that names it.
+
+    A file that is not there is left as an include of the run folder (follow_pattern.spice)."""
+    if depth > 8:
+        raise BlockError(f"{path}: includes nest too deep")
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(root)).splitlines():
+        match = INCLUDE.match(line)
+        target = (path.parent / match.group(1)).resolve() if match else None
+        if target is not None and target.exists():
+            lines += inline(target, root, depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def compose(deck: Path, header: Path, netlist: Path, root: Path = ROOT) -> str:
+    """The deck under its own title line, after signoff's models and cells."""
+    lines = inline(deck, root)
+    if not lines:
+        raise BlockError(f"{deck}: empty deck")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:], ""])
+
+
+def start(deck: Path, folder: Path, header: Path, netlist: Path, extra: dict = None):
+    """Write the run folder of one deck and start ngspice there; returns the process."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    (folder / "run.sp").write_text(compose(deck, header, netlist))
+    for name, text in (extra or {}).items():
+        (folder / name).write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT, env=environment)
+
+
+def finish(process, folder: Path) -> dict:
+    """The figures that a finished run printed; any ngspice error voids the run."""
+    code = process.wait()
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b", line, re.I)
+              and "no error" not in line.lower()]
+    if code != 0 or errors:
+        raise BlockError(f"{folder}: ngspice {'exit ' + str(code) if code else 'error'}: "
+                         f"{'; '.join(errors[:3])}")
+    return figures(folder / "run.log")
+
+
+def run(deck: Path, folder: Path, header: Path, netlist: Path, extra: dict = None) -> dict:
+    return finish(start(deck, folder, header, netlist, extra), folder)
+
+
+def read_print(path: Path, count: int) -> np.ndarray:
+    """The values of an ngspice 'print VECTOR > file' listing (index, scale, value)."""
+    rows = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].isdigit():
+            rows.append((int(fields[0]), float(fields[2])))
+    if [index for index, _ in rows] != list(range(count)):
+        raise BlockError(f"{path}: {len(rows)} rows, {count} expected in order")
+    return np.array([value for _, value in rows])
+
+
+def decision_pattern(current: float, cycles: int) -> list:
+    """A first-order loop's decisions for a constant input: 1 sinks, and the first cycle sources."""
+    states = [0]
+    charge = current + FEEDBACK
+    for _ in range(cycles - 1):
+        states.append(1 if charge > 0 else 0)
+        charge += current + (-FEEDBACK if states[-1] else FEEDBACK)
+    return states
+
+
+def follow_source(states: list, gm: float, edge: float = 20e-9) -> str:
+    """The feedback DAC as a current into SNS_BOT that switches at each CLK fall, and gm."""
+    points = [(0.0, FEEDBACK)]
+    for k, state in enumerate(states):
+        level = -FEEDBACK if state else FEEDBACK
+        fall = (k + 0.5) * CLOCK_PERIOD
+        points += [(fall, points[-1][1]), (fall + edge, level)]
+    body = " ".join(f"{time:.9g} {level:.9g}" for time, level in points)
+    stop = (len(states) + 0.5) * CLOCK_PERIOD
+    return (f".param follow_stop={stop:.9g} gm={gm:.9g}\n"
+            f"ifeedback 0 sns_bot pwl({body})\n")
+
+
+def follow_parts(path: Path, states: list, settle: int) -> dict:
+    """SNS_TOP's and the IDAC current's cycle means in the sink state less those in the source state."""
+    time, columns = bitstream.read_wrdata(path, ["top", "idac"])
+    cycles = len(states) - settle
+    start = (settle + 0.5) * CLOCK_PERIOD
+    sinking = np.array(states[settle:]) == 1
+    if sinking.all() or not sinking.any():
+        raise BlockError("the follow pattern never changes state")
+    if time[-1] < start + cycles * CLOCK_PERIOD * 0.999:
+        raise BlockError(f"{path}: the run ends at {time[-1]:.3g} s, before the pattern")
+    top = cycle_means(time, columns["top"], start, cycles)
+    idac = cycle_means(time, -columns["idac"], start, cycles)
+    return {"sns_top_follow_v": float(top[sinking].mean() - top[~sinking].mean()),
+            "idac_follow_a": float(idac[sinking].mean() - idac[~sinking].mean())}
+
+
+def noise_density(path: Path):
+    """Frequencies and the input-referred current density of a .noise run's raw file."""
+    names, data = read_ascii_raw(path)
+    column = {name: data[:, i] for i, name in enumerate(names)}
+    for needed in ("frequency", "inoise_spectrum"):
+        if needed not in column:
+            raise BlockError(f"{path}: no {needed} vector")
+    return column["frequency"], column["inoise_spectrum"]
+
+
+def parameters(folder: Path, header: Path, netlist: Path, corner: str) -> dict:
+    """Run every block deck at one corner and gather the model's parameter file."""
+    decks = {"fbdac": "fbdac.sp", "ac": "params_ac.sp", "cmp": "params_cmp.sp",
+             "dc": "params_dc.sp", "noise": "noise.sp"}
+    running = {name: start(BENCHES / deck, folder / name, header, netlist)
+               for name, deck in decks.items()}
+    found = {name: finish(process, folder / name) for name, process in running.items()}
+
+    source_ua, sink_ua, leakage_na = need(found["fbdac"], "source_ua", "sink_ua", "leakage_na")
+    gain, gm = need(found["ac"], "ota_gain", "ota_gm_s")
+    offset, = need(found["cmp"], "comparator_offset_v")
+    thermometer = read_print(folder / "dc" / "idac_thermometer.txt", 15)
+    binary = read_print(folder / "dc" / "idac_binary.txt", 4)
+    vdac = read_print(folder / "dc" / "vdac.txt", 32)
+    try:
+        frequency, density = noise_density(folder / "noise" / "noise.raw")
+    except NoiseError as error:
+        raise BlockError(str(error)) from None
+
+    # the follow run drives SNS_BOT with the agreement point's own pattern
+    current = (vdac[AGREE_VCODE] - VREF) / AGREE_RBASE - (
+        thermometer[:AGREE_ICODE // 16].sum()
+        + sum(binary[3 - bit] for bit in range(4) if AGREE_ICODE >> bit & 1))
+    states = decision_pattern(current, FOLLOW_CYCLES)
+    run(BENCHES / "params_follow.sp", folder / "follow", header, netlist,
+        {"follow_pattern.spice": follow_source(states, gm)})
+    follow = follow_parts(folder / "follow" / "follow.data", states, FOLLOW_SETTLE)
+
+    return {
+        "corner": corner,
+        "vref_v": VREF, "period_s": CLOCK_PERIOD, "c_int_f": 20e-12, "c_sensor_f": 20e-12,
+        "source_a": source_ua * 1e-6, "sink_a": sink_ua * 1e-6,
+        "ota_gain": gain, "ota_gm_s": gm,
+        "leakage_a": leakage_na * 1e-9,
+        "comparator_offset_v": offset,
+        "vdac_v": vdac.tolist(),
+        "sns_top_follow_v": follow["sns_top_follow_v"],
+        "idac_follow_a": follow["idac_follow_a"],
+        "idac_thermometer_a": thermometer.tolist(),
+        "idac_binary_a": binary.tolist(),
+        "noise_frequency_hz": frequency.tolist(),
+        "noise_density_a": density.tolist(),
+    }
+
+
+def environment():
+    """The corner's folder, header, netlist and name that signoff gives a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        raise BlockError(f"{error.args[0]} is not set; run this through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BlockError(f"{path}: no such file")
+    return folder, header, netlist, corner
+
+
+def write_parameters(path: Path, values: dict) -> None:
+    path.write_text(json.dumps(values, indent=1) + "\n")
+
+
+def print_parameters(values: dict) -> None:
+    """The scalar parameters as figures, in the units that the report reads."""
+    print(f"source_ua = {values['source_a'] * 1e6:.6g}")
+    print(f"sink_ua = {values['sink_a'] * 1e6:.6g}")
+    print(f"ota_gain_db = {20 * np.log10(values['ota_gain']):.6g}")
+    print(f"ota_gm_us = {values['ota_gm_s'] * 1e6:.6g}")
+    print(f"leakage_na = {values['leakage_a'] * 1e9:.6g}")
+    print(f"comparator_offset_mv = {values['comparator_offset_v'] * 1e3:.6g}")
+    print(f"top_follow_uv = {values['sns_top_follow_v'] * 1e6:.6g}")
+    print(f"idac_follow_na = {values['idac_follow_a'] * 1e9:.6g}")
+    print(f"idac_code150_ua = {idac_at(values, AGREE_ICODE) * 1e6:.6g}")
+    print(f"vdac12_v = {values['vdac_v'][AGREE_VCODE]:.6g}")
+
+
+def idac_at(values: dict, code: int) -> float:
+    thermometer = sum(values["idac_thermometer_a"][:code // 16])
+    return thermometer + sum(values["idac_binary_a"][3 - bit] for bit in range(4) if code >> bit & 1)
