@@ -63,20 +63,24 @@ def channel(params, resistance, top, code) -> Channel:
     return Channel(resistance, top, idac_current(params, code), follow)
 
 
-def integrator_current(params, point: Channel, level, sinking, feedback, noise=0.0):
+def integrator_current(params, point: Channel, level, feedback, noise=0.0):
     """Current I_c into C_int over one cycle.
 
-    sinking is 1 in a cycle that the feedback DAC sinks and 0 otherwise, and adds the parts of
-    SNS_TOP and of the IDAC current that follow the decision. SNS_BOT sits at
-    VREF - (INT - VREF) / A + I_c / gm, and the sensor takes the difference from SNS_TOP.
+    SNS_BOT sits at VREF - (INT - VREF) / A + I_c / gm, and the sensor takes the difference from
+    SNS_TOP. The parts of SNS_TOP and of the IDAC current that follow the decision move with the
+    integrator's current, which the decision sets: each is its dc value plus k I_c, with k its
+    sink-less-source difference over the step of I_c between the two states, -(I_source +
+    I_sink). They load the node like the sensor does, so they cancel over a conversion as far as
+    the sum of I_c does.
     """
     vref = params.vref_v
     resistance = point.resistance
-    top = point.top + sinking * params.sns_top_follow_v
-    idac = point.idac + sinking * point.idac_follow
-    sensor = (top - vref) / resistance + (level - vref) / (params.ota_gain * resistance)
-    loading = 1 + 1 / (params.ota_gm_s * resistance)
-    return (sensor - idac + feedback - params.leakage_a + noise) / loading
+    step = -(params.source_a + params.sink_a)
+    top_share = params.sns_top_follow_v / step
+    idac_share = point.idac_follow / step
+    sensor = (point.top - vref) / resistance + (level - vref) / (params.ota_gain * resistance)
+    loading = 1 + 1 / (params.ota_gm_s * resistance) - top_share / resistance + idac_share
+    return (sensor - point.idac + feedback - params.leakage_a + noise) / loading
 
 
 class Integrator:
@@ -88,12 +92,12 @@ class Integrator:
 
         # The OTA carries the input through the reset switch, so SNS_BOT has moved already.
         self.level = np.full(point.resistance.size, params.vref_v)
-        self.node = integrator_current(params, point, self.level, 0.0, 0.0) / params.ota_gm_s
+        self.node = integrator_current(params, point, self.level, 0.0) / params.ota_gm_s
 
-    def step(self, sinking, feedback, noise=0.0):
+    def step(self, feedback, noise=0.0):
         """One cycle; returns the charge that the move of SNS_BOT put on the sensor's shunt."""
         params = self.params
-        current = integrator_current(params, self.point, self.level, sinking, feedback, noise)
+        current = integrator_current(params, self.point, self.level, feedback, noise)
         node = current / params.ota_gm_s
         shunt = params.c_sensor_f * (node - self.node)
         self.node = node
@@ -135,7 +139,7 @@ def convert(params, point: Channel, cycles: int, noise=None, trace=False) -> Con
     levels, shunts = [], []
     for cycle in range(cycles):
         feedback = np.where(sinking > 0, -params.sink_a, params.source_a)
-        shunt = integrator.step(sinking, feedback, 0.0 if noise is None else noise[cycle])
+        shunt = integrator.step(feedback, 0.0 if noise is None else noise[cycle])
         if trace:
             levels.append(integrator.level)
             shunts.append(shunt)
@@ -167,7 +171,7 @@ def calibrate(params, resistance, top):
         rejected = np.zeros(resistance.size, dtype=bool)
         for cycle in range(SEARCH_CYCLES):
             forced = cycle < FORCED_CYCLES
-            integrator.step(0.0, params.source_a if forced else 0.0)
+            integrator.step(params.source_a if forced else 0.0)
             if not forced:
                 rejected |= ~integrator.decision()
         kept = np.where(rejected, kept, trial)

@@ -91,19 +91,33 @@ def test_comparator_offset(offset):
     assert shift.mean() == pytest.approx(20e-12 * offset / (1e-6 * 4e-6), abs=0.2)
 
 
+def excursion(p, current, resistance=100e3, code=32):
+    """INT's largest distance from VREF over a 256-cycle conversion."""
+    top = p.vref_v + (current + loop.idac_current(p, code)) * resistance
+    trace = loop.convert(p, loop.channel(p, resistance, top, code), 256, trace=True)
+    return float(np.max(np.abs(trace.level - p.vref_v)))
+
+
 @pytest.mark.parametrize("follow", [0.4e-3, -0.4e-3])
 def test_sns_top_follow(follow):
-    # At 10 kOhm the sensor gives follow / R more in every sinking cycle, a smaller sink.
-    ones = counts(ideal_with(sns_top_follow_v=follow), 0.5e-6, 4096, resistance=10e3)[0]
-    assert abs(ones - expected(0.5e-6, 4096, 2e-6, 2e-6 - follow / 10e3)) <= 1
+    # The follow moves with I_c, so the count holds and INT swings by the node's new loading:
+    # SNS_TOP 0.4 mV lower when sinking is k = 100 Ohm, 1 % at 10 kOhm.
+    p = ideal_with(sns_top_follow_v=follow)
+    ones = counts(p, 0.5e-6, 4096, resistance=10e3)[0]
+    assert abs(ones - expected(0.5e-6, 4096)) <= 1
+    ratio = excursion(p, 0.5e-6, 10e3) / excursion(ideal_with(), 0.5e-6, 10e3)
+    assert ratio == pytest.approx(1 / (1 + follow / 4e-6 / 10e3), rel=2e-3)
 
 
 @pytest.mark.parametrize("follow", [40e-9, -40e-9])
 def test_idac_follow(follow):
+    # an IDAC 40 nA higher when sinking is a share of -1 %, so INT swings 1 % more
     p = ideal_with(idac_follow_a=follow)
-    assert abs(counts(p, 0.5e-6, 4096)[0] - expected(0.5e-6, 4096, 2e-6, 2e-6 + follow)) <= 1
+    assert abs(counts(p, 0.5e-6, 4096)[0] - expected(0.5e-6, 4096)) <= 1
+    ratio = excursion(p, 0.5e-6) / excursion(ideal_with(), 0.5e-6)
+    assert ratio == pytest.approx(1 / (1 - follow / 4e-6), rel=2e-3)
     # an IDAC that is off follows nothing
-    assert abs(counts(p, 0.5e-6, 4096, code=0)[0] - expected(0.5e-6, 4096)) <= 1
+    assert excursion(p, 0.5e-6, code=0) == pytest.approx(excursion(ideal_with(), 0.5e-6, code=0))
 
 
 @pytest.mark.parametrize("leakage", [10e-9, -10e-9])
