@@ -82,15 +82,17 @@ Review of the plan
      - moderate
      - The sequencer holds the integrator in reset after PD falls, and a START edge during the hold
        waits for its end.
-     - ``calib`` bench raises START at PD release, row ``residual``. The sequencer's own bench is
-       not built yet.
+     - ``calib`` bench raises START at PD release, row ``residual``. The ``seq`` bench
+       (``tests/rtl/seq_tb.sv``) checks START in power-down and during the hold, row
+       ``seq_bench``.
    * - 9
      - The calibration window held only for ideal 100 nA steps; a 1.5 LSB step and offsets
        weighted 1.7 times at 10 kOhm pushed the residual to 109 to 126 nA.
      - moderate
      - 54 integration cycles with the first 2 forcing the source (threshold near -74 nA), and an
        offset budget of 15 mV (3 sigma).
-     - Row ``residual``. The 20-sample mismatch calibration at 10 kOhm is not built yet.
+     - Row ``residual``. ``make mismatch`` runs the calibration over 20 mismatch samples at 10 k
+       and 320 kOhm, outside CI (the mismatch record).
    * - S1
      - The 24-cycle reset hold after PD falls plus a conversion's 2 reset cycles put the first
        decision that depends on the input near 27 us, against a 20 us limit, while a wake bench
@@ -185,9 +187,13 @@ Review of the first cut
      - An agree bench with a bench current source and the IDAC off would not see the errors that
        follow the decision.
      - serious
-     - The channel bench prints the parts of SNS_TOP and of the IDAC current that follow the
-       decision (``top_follow_uv``, ``idac_follow_na``) for the model to carry.
-     - None yet: the model and its agree bench are not built.
+     - The agree bench converts on the whole signal path (10 kOhm at VDAC code 12, IDAC code
+       150, a -10 % step) on transistors and in the model. The model takes the parts of SNS_TOP
+       and of the IDAC current that follow the decision from a block simulation; measured, they
+       move with the integrator's current and cancel over a conversion, and a model that took
+       them as level errors missed by 13 counts (the note on the model's decision-following
+       parts).
+     - ``agree`` bench, row ``model_agreement`` at every corner.
    * - 18
      - The rejected code-32 step at 320 kOhm rails INT, the virtual ground is lost, and the sensor's
        20 pF is charged through SNS_BOT.

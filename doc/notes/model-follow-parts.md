@@ -1,0 +1,33 @@
+# The model's decision-following parts
+
+## What failed
+
+The first model took the parts of SNS_TOP and of the IDAC current that follow the decision as
+errors of the feedback DAC's levels: SNS_TOP sat at its DC value in every sourcing cycle and
+moved by the measured follow in every sinking one. At tt the agree bench's block simulation
+measured a follow of -2.39 mV on SNS_TOP, so the model read a sink 239 nA larger at 10 kOhm and
+counted 98 and 195 where the transistors counted 104 and 208 (`signoff sim` of the agree bench at
+tt on commit ef46656). The transistors' counts were the ideal ones for the DC currents, 103.9 and
+207.9.
+
+## Cause
+
+Both parts move with SNS_BOT, and SNS_BOT moves with the integrator's current I_c, not with the
+decision as such. The follow is measured as the sinking cycles' mean less the sourcing cycles'
+mean, but I_c itself differs by -(I_source + I_sink) between the two states, so a part that is
+linear in I_c shows the same difference. A part linear in I_c sums to its coefficient times the
+sum of I_c, which the loop holds within a count, so it cancels over a conversion. Read as a level
+error it does not cancel, and the model counted the whole follow as gain error.
+
+The first follow simulation also drove SNS_BOT from a stiff source with 50 ns edges, which kicked
+SNS_TOP harder than the integrator's input does. SNS_BOT is now loaded by the amplifier's
+measured admittance, gm to VREF, and the feedback DAC is a current pattern; the follow at tt read
+-1.54 mV that way, against the -0.85 mV that the channel bench reads in the converting channel.
+
+## Fix
+
+The model writes each part as its DC value plus k I_c, with k the measured follow over
+-(I_source + I_sink). The parts then add to the node's loading beside the sensor's 1/(gm R) and
+scale INT's swing, but leave the count alone. At tt the model then counts 104 and 208, as the
+transistors do. A part that followed the decision itself, such as charge from the steering edges,
+would still show in the agree bench as a count difference.
