@@ -64,6 +64,12 @@ test: setup all
 unit:
 	python3 -m pytest -q tests
 
+# The datasheet's curves from the last sign-off run
+PLOT_LABEL ?= CI run of $(shell git rev-parse --short HEAD)
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 doc/plots.py --runs build/signoff --out doc/plots --label "$(PLOT_LABEL)"
+
 # The whole channel at the typical corner: calibrated code, both counts, resistance change
 run: setup all
 	signoff sim signoff/colmox.toml channel --corner tt

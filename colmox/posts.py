@@ -142,19 +142,36 @@ def feedback_pattern_figures(path: Path, start: float, cycles: int) -> dict:
     }
 
 
-def idac_figures(run: Path, codes: int = 256) -> dict:
-    """Largest |DNL| and |INL| of the IDAC's sweep, against the line through its endpoints."""
+def idac_sweep(run: Path, codes: int = 256):
+    """Current that the IDAC sinks at each code of its sweep."""
     code, columns = bitstream.read_wrdata(run / "idac.data", ["i_out"])
     if len(code) != codes or np.any(np.round(code) != np.arange(codes)):
         raise PostError(f"the sweep does not hold codes 0 to {codes - 1} once each")
 
     # The source holding the virtual ground delivers what the IDAC sinks.
-    current = -columns["i_out"]
-    lsb = (current[-1] - current[0]) / (codes - 1)
+    return -columns["i_out"]
+
+
+def nonlinearity(current):
+    """DNL of every step and INL of every code in LSB, against the line through the endpoints,
+    and that line's LSB. dnl[k - 1] belongs to the step from code k - 1 to code k."""
+    current = np.asarray(current, dtype=float)
+    if current.ndim != 1 or current.size < 2:
+        raise PostError("a sweep needs at least 2 codes")
+    if not np.all(np.isfinite(current)):
+        raise PostError("the sweep holds a current that is not a number")
+    lsb = (current[-1] - current[0]) / (current.size - 1)
     if lsb <= 0:
         raise PostError("the IDAC current does not rise from code 0 to the full code")
     dnl = np.diff(current) / lsb - 1
-    inl = (current - current[0]) / lsb - np.arange(codes)
+    inl = (current - current[0]) / lsb - np.arange(current.size)
+    return dnl, inl, lsb
+
+
+def idac_figures(run: Path, codes: int = 256) -> dict:
+    """Largest |DNL| and |INL| of the IDAC's sweep, against the line through its endpoints."""
+    current = idac_sweep(run, codes)
+    dnl, inl, lsb = nonlinearity(current)
     return {
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "inl_lsb": float(np.max(np.abs(inl))),
@@ -175,6 +192,10 @@ def cycle_means(time, values, start: float, cycles: int):
     return np.array(means)
 
 
+# columns of the wake deck's wrdata line
+WAKE_COLUMNS = ["idac", "source", "sink", "top", "reset", "pd", "fb_en", "fb_src", "bit"]
+
+
 def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, tail_cycles=100,
                  converting_cycles=150) -> dict:
     """Time from PD falling to the first strobe that sees settled currents and an open reset.
@@ -187,8 +208,7 @@ def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, t
     occurs in the tail, such as one in the reset, is compared with the whole tail's mean.
     Strobes fall on whole clock periods.
     """
-    time, columns = bitstream.read_wrdata(
-        run / "wake.data", ["idac", "source", "sink", "top", "reset", "pd", "fb_en", "fb_src", "bit"])
+    time, columns = bitstream.read_wrdata(run / "wake.data", WAKE_COLUMNS)
     pd_fall = crossing(time, columns["pd"], 0.5 * columns["pd"].max(), rising=False)
     release = crossing(time, columns["reset"], 0.5 * columns["reset"].max(), rising=False,
                        after=pd_fall)

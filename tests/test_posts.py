@@ -392,3 +392,72 @@ def test_wake_with_bit_flipped_at_a_rising_edge_fails(tmp_path):
     np.savetxt(tmp_path / "wake.data", data)
     with pytest.raises(posts.PostError, match="BIT changed"):
         posts.wake_figures(tmp_path)
+
+
+def test_nonlinearity_of_one_wide_step():
+    current = 100e-9 * np.arange(256, dtype=float)
+    current[100:] += 50e-9
+    dnl, inl, lsb = posts.nonlinearity(current)
+    assert lsb == pytest.approx(100e-9 * 255.5 / 255)
+    assert dnl.size == 255 and inl.size == 256
+
+    # the step into code 100 is 1.5 nominal LSB, every other one gives up 0.5 / 255.5 LSB
+    assert dnl[99] == pytest.approx(0.5, abs=0.005)
+    assert dnl[99] == pytest.approx(1.5 * 255 / 255.5 - 1)
+    others = np.delete(dnl, 99)
+    assert others == pytest.approx(np.full(254, -0.5 / 255.5))
+    assert inl[0] == inl[-1] == pytest.approx(0, abs=1e-12)
+    assert inl[99] == pytest.approx(99 * 255 / 255.5 - 99)
+    assert inl[100] == pytest.approx(100.5 * 255 / 255.5 - 100)
+    assert np.argmax(np.abs(inl)) == 100
+
+
+def test_nonlinearity_keeps_each_error_at_its_code():
+    wide_first = 100e-9 * np.arange(256, dtype=float)
+    wide_first[50:] += 40e-9
+    wide_first[200:] -= 30e-9
+    dnl, inl, _ = posts.nonlinearity(wide_first)
+    assert dnl[49] == pytest.approx(0.4, abs=0.01)
+    assert dnl[199] == pytest.approx(-0.3, abs=0.01)
+    assert np.argmax(np.abs(dnl)) == 49
+    assert inl[120] == pytest.approx(0.4 - 0.1 * 120 / 255, abs=0.005)
+
+    narrow_first = 100e-9 * np.arange(256, dtype=float)
+    narrow_first[50:] -= 30e-9
+    narrow_first[200:] += 40e-9
+    dnl, inl, _ = posts.nonlinearity(narrow_first)
+    assert dnl[49] == pytest.approx(-0.3, abs=0.01)
+    assert dnl[199] == pytest.approx(0.4, abs=0.01)
+    assert np.argmax(np.abs(dnl)) == 199
+    assert inl[120] == pytest.approx(-0.3 - 0.1 * 120 / 255, abs=0.005)
+
+
+def test_idac_figures_come_from_the_per_code_errors(tmp_path):
+    current = 2e-9 + 100e-9 * np.arange(256, dtype=float)
+    current[30:] += 35e-9
+    write_sweep(tmp_path, current)
+    dnl, inl, lsb = posts.nonlinearity(posts.idac_sweep(tmp_path))
+    result = posts.idac_figures(tmp_path)
+    assert result["dnl_lsb"] == np.max(np.abs(dnl))
+    assert result["inl_lsb"] == np.max(np.abs(inl))
+    assert result["lsb_na"] == 1e9 * lsb
+
+
+@pytest.mark.parametrize("current", [
+    [1e-7],
+    [0.0, np.nan, 2e-7, 3e-7],
+    [0.0, 1e-7, np.inf, 3e-7],
+    [0.0, 0.0, 0.0],
+])
+def test_nonlinearity_of_a_broken_sweep_fails(current):
+    with pytest.raises(posts.PostError):
+        posts.nonlinearity(current)
+
+
+def test_idac_sweep_garbled_fails(tmp_path):
+    write_sweep(tmp_path, 100e-9 * np.arange(256))
+    lines = (tmp_path / "idac.data").read_text().splitlines()
+    lines[17] = lines[17].split()[0] + " 1.2e-06x"
+    (tmp_path / "idac.data").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BitstreamError, match="unreadable"):
+        posts.idac_sweep(tmp_path)
