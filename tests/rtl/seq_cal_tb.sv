@@ -5,12 +5,6 @@
 // VREF during the forced cycles already, and the step ends three strobes after they do.
 module seq_cal_tb;
 
-  localparam real VREF = 0.9;
-  localparam real CINT = 20e-12;
-  localparam real FEEDBACK = 2e-6;
-  localparam real LSB = 100e-9;
-  localparam real THRESHOLD = -FEEDBACK * 2e-6 / 54e-6;
-
   // A slow reset switch (1 us with C_int) leaves part of the previous step on C_int.
   localparam real RESET_DECAY = 0.990050;
 
@@ -18,27 +12,7 @@ module seq_cal_tb;
   logic [1:0] mode = 2'd2;
   logic [7:0] icode = 8'd0;
   `include "seq_bench.svh"
-
-  // Integrator: INT falls while the input and the feedback source charge into SNS_BOT
-  real sensor = 0.0;
-  real int_v = VREF;
-  real feedback;
-  real input_current;
-  always #10 begin
-    input_current = sensor - idac * LSB;
-    if (fb_src) feedback = FEEDBACK;
-    else if (fb_en) feedback = bit_in ? -FEEDBACK : FEEDBACK;
-    else feedback = 0.0;
-    if (rst_int) int_v = VREF + (int_v - VREF) * RESET_DECAY;
-    else int_v = int_v - (input_current + feedback) * 10e-9 / CINT;
-    if (int_v > 1.6) int_v = 1.6;
-    if (int_v < 0.2) int_v = 0.2;
-  end
-
-  // Comparator strobed on the rising edge, retimed on the falling edge
-  logic decision = 1'b0;
-  always @(posedge clk) decision <= (int_v < VREF);
-  always @(negedge clk) bit_in <= decision;
+  `include "seq_analog.svh"
 
   // Strobes that see INT above VREF while the reset is open
   int above_run = 0;
