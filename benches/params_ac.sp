@@ -68,5 +68,9 @@ let ota_gm_s = real(admittance) - 1 / 10k
 let admittance_phase_deg = cph(admittance) * 180 / pi
 echo "ota_gm_s = $&ota_gm_s"
 echo "admittance_phase_deg = $&admittance_phase_deg"
+
+* The amplifier's output current, gm times the node's move, charges C_int (and INT's few fF of load).
+let c_int_f = ota_gm_s * mag(v(sns_bot)) / (2 * pi * 100k * mag(v(int)))
+echo "c_int_f = $&c_int_f"
 .endc
 .end

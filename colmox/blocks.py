@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 VREF = 0.9
 FEEDBACK = 2e-6
-IDAC_LSB = 100e-9
+SENSOR_SHUNT = 20e-12   # the bench's sensor model, benches/sensor.spice
 
 # ngspice start-up lines, as signoff gives its own runs
 SPICEINIT = """set num_threads=1
@@ -164,7 +164,7 @@ def parameters(folder: Path, header: Path, netlist: Path, corner: str) -> dict:
     found = {name: finish(process, folder / name) for name, process in running.items()}
 
     source_ua, sink_ua, leakage_na = need(found["fbdac"], "source_ua", "sink_ua", "leakage_na")
-    gain, gm = need(found["ac"], "ota_gain", "ota_gm_s")
+    gain, gm, c_int = need(found["ac"], "ota_gain", "ota_gm_s", "c_int_f")
     offset, = need(found["cmp"], "comparator_offset_v")
     thermometer = read_print(folder / "dc" / "idac_thermometer.txt", 15)
     binary = read_print(folder / "dc" / "idac_binary.txt", 4)
@@ -185,7 +185,7 @@ def parameters(folder: Path, header: Path, netlist: Path, corner: str) -> dict:
 
     return {
         "corner": corner,
-        "vref_v": VREF, "period_s": CLOCK_PERIOD, "c_int_f": 20e-12, "c_sensor_f": 20e-12,
+        "vref_v": VREF, "period_s": CLOCK_PERIOD, "c_int_f": c_int, "c_sensor_f": SENSOR_SHUNT,
         "source_a": source_ua * 1e-6, "sink_a": sink_ua * 1e-6,
         "ota_gain": gain, "ota_gm_s": gm,
         "leakage_a": leakage_na * 1e-9,
@@ -225,6 +225,7 @@ def print_parameters(values: dict) -> None:
     print(f"sink_ua = {values['sink_a'] * 1e6:.6g}")
     print(f"ota_gain_db = {20 * np.log10(values['ota_gain']):.6g}")
     print(f"ota_gm_us = {values['ota_gm_s'] * 1e6:.6g}")
+    print(f"c_int_pf = {values['c_int_f'] * 1e12:.6g}")
     print(f"leakage_na = {values['leakage_a'] * 1e9:.6g}")
     print(f"comparator_offset_mv = {values['comparator_offset_v'] * 1e3:.6g}")
     print(f"top_follow_uv = {values['sns_top_follow_v'] * 1e6:.6g}")
