@@ -350,7 +350,7 @@ def draw_idac_linearity(plt, samples: dict, label: str, path: Path) -> None:
     dnl, inl = samples[worst]
     upper.plot(np.arange(1, dnl.size + 1), dnl, color="tab:blue", linewidth=0.9)
     lower.plot(np.arange(inl.size), inl, color="tab:blue", linewidth=1.2,
-               label=f"sample {worst}, the worst")
+               label=f"sample {worst}, the largest |DNL| or |INL|")
     lower.plot([], [], color="0.85", label=f"the other {len(samples) - 1} samples")
     for axes, name, values in ((upper, "DNL", dnl), (lower, "INL", inl)):
         at = int(np.argmax(np.abs(values)))
@@ -368,7 +368,7 @@ def draw_idac_linearity(plt, samples: dict, label: str, path: Path) -> None:
     lower.set_xticks(np.arange(0, 256, 32))
     lower.legend(fontsize=7, loc="lower right")
     title(figure_, "IDAC linearity against the endpoint line, before calibration",
-          f"Schematic with the IDAC array extracted, tt, worst of {len(samples)} mismatch samples")
+          f"Schematic with the IDAC array extracted, tt, {len(samples)} mismatch samples")
     save(plt, figure_, label, path)
 
 

@@ -119,7 +119,7 @@ def corner_cell(entries: list, spec: dict) -> str:
     if samples:
         pick = worst(samples, spec.get("min"), spec.get("max"))
         return f"{pick:.3g} (worst of {len(samples)} samples)"
-    return " / ".join(f"{value:.4g}" for _, value in entries)
+    return " / ".join(f"{value:.5g}" for _, value in entries)
 
 
 def table(values: list, limits: dict) -> str:

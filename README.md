@@ -10,53 +10,67 @@ runs the IDAC's binary calibration search and then the count.
 Every analog block is transistors, the sequencer's RTL runs inside ngspice, and the channel
 calibrates and converts at all three corners. The IDAC's unit array is drawn in Magic and every
 bench simulates its extracted netlist (capacitance only); the other blocks are schematics with
-estimated wire loads. The Python model, the sequencer's own bench and flow, and the datasheet are
-not built yet.
+estimated wire loads. A Python model of the channel's errors and noise takes its parameters from
+block simulations at each corner and agrees with the transistors' counts, and the sequencer has
+its own self-checking bench, reset test and OpenROAD flow. The datasheet, `doc/datasheet.md`,
+gives every row at every corner with its view, and the curves.
 
 ```
  VREF ─┬──────────────────────┬────────────────────────────────┐
        │  vdac_string         │            C_int 20 pF         │
-VCODE ─┤  + vdac_buffer ── SNS_TOP ─[sensor]─ SNS_BOT ─┬─┤├─┬── INT ─► comparator ─► retime ─► BIT ─► seq
-       │                                        │      └ ota ┘ (+ in VREF)  phi1 CLK↑     phi2 CLK↓    │
-       │                          IDAC sinks I_idac    fbdac ±2 uA ◄──────────────────────────────────┘
-IBIAS ─► idac_array reference ─► bias copies for fbdac, ota, vdac_buffer
+VCODE ─┤  + vdac_buffer ── SNS_TOP ─[sensor]─ SNS_BOT ─┬─┤├─┬── INT ─► comparator ─► retime ─► BIT
+       │                                        │      └ ota ┘ (+ in VREF)  phi1 CLK↑     phi2 CLK↓  │
+       │                          IDAC sinks I_idac    fbdac ±2 uA ◄── BIT, FB_EN, FB_SRC           │
+IBIAS ─► idac_array reference ─► bias copies    ▲                                                 ▼
+         for fbdac, ota, vdac_buffer            └─ IDAC code, RST_INT, BOOST ◄─ colmox_seq (RTL) ◄─ START MODE LEN ICODE PD RST_N
+                                                                                     └─► DONE COUNT CAL
 ```
 
 ## Results
 
-Every figure below comes from the CI run of 0f7fdc1 (`.ci/run` on a clean clone with an empty
-HOME), on transistors: schematics with junction areas and estimated wire loads, with the IDAC unit
-array extracted from its layout (capacitance only) in every bench that holds it. Nothing comes
-from the model, which is not built yet. `make test` prints every row at every corner; what is
-still open stands in `signoff/pending`.
+Every figure below comes from the CI run of 3a7f88b (`.ci/run` on a clean clone with an empty
+HOME), which ended in SIGNOFF PASS for the drawn array and for the macro. The transistor rows run
+on schematics with junction areas and estimated wire loads, with the IDAC unit array extracted
+from its layout (capacitance only) in every bench that holds it. The model rows run the Python
+model on parameters from block simulations at the same corner in the same run. The datasheet
+(`doc/datasheet.md`) lists every row at every corner; what is still open stands in
+`signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | state |
+| row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.6 / 58.8 / 24.5 nA | 32.2 / 21.8 / 28.8 nA | met |
-| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 192 | met |
-| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 1.20 | met |
-| IDAC cycle-mean wander in the channel (the project's own row) | at most 10 nA at tt | 6.4 nA | 3.5 nA, printed | 1.9 nA, printed | met |
-| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.42 / 0.64 LSB | | | met |
-| array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | met; DRC clean and LVS match |
-| integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | met |
-| integrator loop phase margin, upper crossing | at least 55 deg | 131 deg | 120 deg | 142 deg | met |
-| VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 82 / 67 deg | 78 / 70 deg | 80 / 63 deg | met |
-| wake-up, PD falling to the first valid decision | at most 20 us | 19.999 us | 19.999 us | 19.999 us | met, with 1 ns to spare |
-| PD falling to the reset's opening (the project's own row) | at most 18 us | 17.5 us | 17.5 us | 17.5 us | met |
-| START during the wake-up hold, RTL in Icarus (the project's own row) | no failure | none | | | met |
-| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.006 uA | met |
-| supply current less sensor and IDAC, converting | at most 80 uA at tt | 35.3 uA | | | met |
-| input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.505 nA | 0.544 nA | 0.482 nA | missed at tt and ss_cold |
-| model agreement; sequencer bench, reset test and flow | | | | | not built yet |
+| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.6 / 58.8 / 24.5 nA | 32.2 / 21.8 / 28.8 nA | transistors |
+| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 192 | transistors |
+| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 1.20 | transistors |
+| model against transistors, 256-cycle counts at 10 kOhm, IDAC code 150, before and after a -10 % step | at most 2 counts apart | 0 (104, 208) | 1 (106 and 210 against 107 and 211) | 0 (106, 209) | model and transistors |
+| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.42 / 0.64 LSB | | | array extracted |
+| array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | extracted array, DRC clean and LVS match |
+| integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | schematic |
+| integrator loop phase margin, upper crossing | at least 55 deg | 131 deg | 120 deg | 142 deg | schematic |
+| VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 82 / 67 deg | 78 / 70 deg | 80 / 63 deg | schematic |
+| wake-up, PD falling to the first valid decision | at most 20 us | 19.999 us | 19.999 us | 19.999 us | transistors |
+| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.006 uA | transistors |
+| supply current less sensor and IDAC, converting | at most 80 uA at tt | 35.3 uA | | | transistors |
+| sequencer bench: failures, checks; reset test: unknown outputs | 0; at least 1; 0 | 0; 376; 0 | | | RTL in Icarus |
+| sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.207 ns | | | OpenROAD flow, sky130hd |
+| input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.505 nA | 0.544 nA | 0.482 nA | transistors, .noise |
+| resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.16 % | 0.22 % | 0.17 % | model |
+
+Rows of the project's own hold too: the feedback DAC's source and sink currents within 0.3 % of
+2 uA at tt and 0.8 % at every corner (1.9986 and 1.9999 uA at tt, 2.0101 uA at ff_hot at the
+most), the IDAC's cycle-mean wander in the channel (6.4 nA at tt against 10 nA), the reset's
+opening 17.5 us after PD falls (against 18 us), and a START during the wake-up hold in the RTL.
 
 In the channel bench at tt the calibration chose code 146 after 276 cycles, the two conversions
 counted 129 and 233, INT stayed between 0.78 and 1.01 V, and the measured resistance change was
--10.01 % for a -10 % step. The parts that follow the decision were -847 uV on SNS_TOP and
--1.4 nA on the IDAC current (sinking less sourcing cycles), which the model will have to carry.
-The largest noise contributors at tt are the VDAC buffer's input pair (0.145 nA each) and the
-single fingers of the IDAC array (0.131 nA each, the extraction names them by number only). The wake-up reads 19.999 us because the first
-decision after the reset opens comes at 19.999 us and every current is settled by then; the
-margin is the hold's, as the plan says.
+-10.01 % for a -10 % step. In the model at tt a count of a 4096-cycle conversion is 0.976 nA, the
+noise drawn from the .noise density gives 0.53 nA rms over a conversion at 100 kOhm, and the
+dynamic range over that and the quantisation is 70.4 dB. The parts of SNS_TOP and of the IDAC
+current that follow the decision move with the integrator's current and cancel over a conversion
+(`doc/notes/model-follow-parts.md`). The largest noise contributors at tt are the VDAC buffer's
+input pair (0.145 nA each) and single fingers of the IDAC array (0.131 nA each, which the
+extraction names by number only). The wake-up reads 19.999 us because the first decision after
+the reset opens comes at 19.999 us and every current is settled by then; the margin is the
+hold's, as the plan says.
 
 ## Getting started
 
@@ -66,6 +80,10 @@ Two commands, from a fresh clone on a machine with the tools below:
 |---|---|
 | `make run` | installs the Python packages, builds the netlists and the sequencer's d_cosim library, and runs the channel bench at tt: the calibrated code, both counts and the measured resistance change |
 | `make test` | the same set-up (the array drawn by Magic included), the unit tests, then `signoff run` on the drawn array's configuration and on the macro's: every bench at every corner. CI runs this through `.ci/run` |
+
+After `make test`, `make datasheet-plots` draws the datasheet's curves from `build/signoff`,
+and `python3 doc/table.py --label "..."` writes its table of results from the same run. `make flow`
+runs the sequencer's OpenROAD flow alone.
 
 `make mismatch` and `make crossings` run the records kept outside CI (`doc/mismatch.md`,
 `doc/crossings.md`), both last made on commit 54aacc3 with the IDAC array extracted. Over 20
@@ -78,9 +96,10 @@ wake-up at ff and 85 C with 1.62 V (168 us) and with 1.98 V and high R and C (17
 in `signoff/pending`.
 
 Tools the project needs, all on the PATH: `signoff` (the project's sign-off), ngspice 45 with
-XSPICE and `vlnggen`, xschem, Magic, Verilator, Icarus Verilog, GNU make, Python 3 (NumPy and
-pytest are installed by `make setup`), and the sky130A kit under `$PDK_ROOT`. The array's plot
-uses KLayout's Python module through `$PYTHON_EXE`.
+XSPICE and `vlnggen`, xschem, Magic, Verilator, Icarus Verilog, OpenROAD and Yosys with
+OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` when unset), GNU make, Python 3 (NumPy,
+pytest and matplotlib are installed by `make setup`), and the sky130A kit under `$PDK_ROOT`. The
+array's plot uses KLayout's Python module through `$PYTHON_EXE`.
 
 `signoff` judges every row of the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
@@ -141,10 +160,12 @@ feedback switches half a cycle after the strobe whatever the comparator's resolu
 | `rtl/` | the sequencer and its d_cosim view |
 | `benches/` | ngspice decks, the shared harness (supplies, reference, IBIAS, clock, sequencer, sensor model) and `clock.py`, which writes the clock source that the harness includes |
 | `layout/` | the Magic script that draws the IDAC unit array, and the script that plots it |
-| `colmox/` | the count routine (`bitstream.py`), the benches' post scripts (`posts.py`, `array.py`, `noise.py`) and the runs kept outside CI (`records.py`) |
-| `tests/` | unit tests, the sequencer's Icarus tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `colmox/` | the count routine (`bitstream.py`), the benches' post scripts (`posts.py`, `array.py`, `noise.py`), the block simulations that give the model its parameters and the agree and model benches (`blocks.py`, `agree.py`), the flow's report reader (`flow.py`) and the runs kept outside CI (`records.py`) |
+| `model/` | the Python model of the channel's errors and noise, and its `agree` and `sweep` commands |
+| `flow/` | the OpenROAD flow of the sequencer on sky130hd: its configuration, constraints, final timing script and `run.sh` |
+| `tests/` | unit tests, the sequencer's Icarus benches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the macro's configuration, the drawn array's configuration, the copies of the locked limits, and the pending list |
-| `doc/` | the design review's table, the IDAC array, the mismatch and crossing records, and the notes on design failures |
+| `doc/` | the datasheet with its plots and the scripts that make them (`plots.py`, `table.py`), the design review's table, the IDAC array, the mismatch and crossing records, and the notes on design failures |
 
 ## Departures from the plan
 
@@ -179,20 +200,27 @@ change has its note in `doc/notes/`.
 
 ## Cost
 
-The CI run of 0f7fdc1 (`.ci/run` on a clean clone on this machine's 8 cores, nothing else running)
-took 103 CPU-minutes and 22.6 minutes of wall time, of which the macro's benches took 17.8 minutes
-and its planted count fault, run alone after them, 4.2; the budgets are 75 CPU-minutes and 30
-minutes. The channel bench cost 0.78, 0.92 and 0.75 CPU-s a clock cycle at tt, ss_cold and ff_hot
-(its own `cpu_s_per_cycle`, 829 to 837 simulated cycles), against 0.3. On a 2-core machine the same
-CPU time needs at least 52 minutes of the 120 that CI allows, before the model's agree bench and two
-more faults are added. The CPU budget and the channel's stand in `signoff/pending`.
+The CI run of 3a7f88b (`.ci/run` on a clean clone on this machine's 8 cores, nothing else running)
+took 166 CPU-minutes and 28.2 minutes of wall time: the macro's benches 23.2 minutes and its three
+planted faults, run after them, 3.9. The run of aeb3da4 just before it, with the same benches,
+took 151 CPU-minutes and 26.1 minutes. The budgets are 75 CPU-minutes and 30 minutes, so the CPU
+budget is missed by more than twice; on a 2-core machine the same CPU time needs at least 83
+minutes of the 120 that CI allows. The channel bench cost 0.91, 1.12 and 1.02 CPU-s a clock cycle
+at tt, ss_cold and ff_hot (its own `cpu_s_per_cycle`), against 0.3, and the agree bench's
+transistor run 1.04, 1.15 and 0.92 over its 560 cycles. Both budgets stand in `signoff/pending`.
 
-The previous CI run, of 7b0be01, took 292 CPU-minutes and 64 minutes, with the channel at 2.42 to
-2.67 CPU-s a cycle. What changed: the benches' clock lists every edge, with corners inside each,
-because ngspice's PULSE source missed the breakpoints of some edges, and the long steps there had
-flipped the comparator's latch and the retiming flop whenever trtol was above 1; with that, the
-transients run at ngspice's own trtol of 7 again, and every figure at tt stayed within its
-resolution (`doc/notes/clock-edge-breakpoints.md`).
+Since the CI run of 0f7fdc1 (103 CPU-minutes), the model's two benches, the feedback DAC bench,
+the sequencer's bench and flow, and two faults were added. The agree bench's transistor run,
+about 560 cycles at each corner, is most of that; the block simulations that give the model its
+parameters cost about a minute a corner in each of the two model benches, the OpenROAD flow about
+3 CPU-minutes, and the sequencer's benches seconds.
+
+The run of 7b0be01 took 292 CPU-minutes and 64 minutes, with the channel at 2.42 to 2.67 CPU-s a
+cycle. The benches' clock now lists every edge, with corners inside each, because ngspice's PULSE
+source missed the breakpoints of some edges, and the long steps there had flipped the
+comparator's latch and the retiming flop whenever trtol was above 1; with that, the transients run
+at ngspice's own trtol of 7 again, and every figure at tt stayed within its resolution
+(`doc/notes/clock-edge-breakpoints.md`).
 
 Earlier cuts (`doc/notes/simulation-cost.md`): the VDAC selection tree is single PMOS switches and
 the IDAC decoder has 84 transistors in place of 136, a calibration's rejected steps end early (DONE
@@ -202,4 +230,6 @@ Device bypass stays off, because it held device currents within 0.1 % and showed
 the IDAC and as count drift. Gear integration was tried and dropped. The extracted array adds one
 device a finger, 369 of them with its dummy ring, where the schematic had 23 and raised the
 channel's cost at tt from 1.09 to 1.57 CPU-s a cycle when it was drawn
-(`doc/notes/extracted-array-cost.md`).
+(`doc/notes/extracted-array-cost.md`). Not tried yet: the 104 dummy fingers of the array's ring,
+which are devices in every bench that holds the array, and the IDAC decoder, each about a fifth of
+an iteration's cost.

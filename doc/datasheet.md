@@ -14,10 +14,12 @@ wire loads.
 ```
  VREF ─┬──────────────────────┬────────────────────────────────┐
        │  vdac_string         │            C_int 20 pF         │
-VCODE ─┤  + vdac_buffer ── SNS_TOP ─[sensor]─ SNS_BOT ─┬─┤├─┬── INT ─► comparator ─► retime ─► BIT ─► seq
-       │                                        │      └ ota ┘ (+ in VREF)  phi1 CLK↑     phi2 CLK↓    │
-       │                          IDAC sinks I_idac    fbdac ±2 uA ◄──────────────────────────────────┘
-IBIAS ─► idac_array reference ─► bias copies for fbdac, ota, vdac_buffer
+VCODE ─┤  + vdac_buffer ── SNS_TOP ─[sensor]─ SNS_BOT ─┬─┤├─┬── INT ─► comparator ─► retime ─► BIT
+       │                                        │      └ ota ┘ (+ in VREF)  phi1 CLK↑     phi2 CLK↓  │
+       │                          IDAC sinks I_idac    fbdac ±2 uA ◄── BIT, FB_EN, FB_SRC           │
+IBIAS ─► idac_array reference ─► bias copies    ▲                                                 ▼
+         for fbdac, ota, vdac_buffer            └─ IDAC code, RST_INT, BOOST ◄─ colmox_seq (RTL) ◄─ START MODE LEN ICODE PD RST_N
+                                                                                     └─► DONE COUNT CAL
 ```
 
 ## Ports
@@ -76,20 +78,133 @@ RST_N clears every output at once. START is taken on a rising edge after its two
 synchroniser, so a START that is already high when RST_N rises counts as an edge and starts a
 measurement.
 
+## Key figures
+
+Typical corner (tt, 1.8 V, 27 C) unless a corner is named, from the CI run of 3a7f88b, like
+every figure in this datasheet.
+
+| figure | value | view |
+|---|---|---|
+| full scale of I_in | -2 to +2 uA | design |
+| one count | 15.6 nA at N = 256, 0.976 nA at N = 4096 | model, tt block parameters |
+| input-referred noise, 4096 cycles at 100 kOhm | 0.50 nA (.noise), 0.53 nA (drawn in the model) | schematic, array extracted; model. Both are estimates from .noise |
+| dynamic range, 2 uA over noise and quantisation at N = 4096 | 70.4 dB | model, estimate from .noise |
+| largest resistance error, 10 k to 320 kOhm, 0.1 to 10 % change | 0.16 % at tt, 0.22 % at ss_cold | model, noise drawn |
+| baseline currents that the IDAC cancels | 0 to 25.5 uA in 100 nA steps; the VDAC code keeps it at or below 15 uA | design |
+| calibration time | at most 448 cycles | RTL |
+| conversion time | N + 2 cycles, after the 13-cycle hold on a wake-up | RTL |
+| VDDA current while converting, less sensor and IDAC | 35.3 uA | schematic, array extracted |
+| VDDA current in power-down, CLK running | 0.006 uA at ff_hot | schematic, array extracted |
+| wake-up to the first valid decision | 19.999 us at every corner | schematic, array extracted |
+| sequencer | 496 standard cells and 140 taps, 5,635 um2 on sky130hd (52 % of its core), routed with no violation | OpenROAD flow |
+
 ## Results
 
 The table lists every row at every corner, with the view that gives its figure. Rows from the
 model use block simulations at the same corner in the same run: the feedback DAC's currents, the
-amplifier's gain and gm, the comparator's offset, the IDAC's segment currents, the VDAC's levels,
-the leakage at SNS_BOT, the parts of SNS_TOP and of the IDAC current that follow the decision,
-and the noise density from .noise. Rows marked stretch are printed and gate nothing.
+amplifier's gain, gm and C_int, the comparator's offset, the IDAC's segment currents, the VDAC's
+levels, the leakage at SNS_BOT, the parts of SNS_TOP and of the IDAC current that follow the
+decision, and the noise density from .noise. Rows marked stretch are printed and gate nothing; a
+row of the project's own (the feedback DAC's levels, the IDAC wander, the reset's release, START
+during the hold) sits beside those of the specification. Where a row has a sweep, the values are
+given in its order (10 k, 100 k and 320 kOhm for the residual; 10 k and 320 kOhm for the VDAC
+buffer).
 
-<!-- results: written by doc/table.py -->
+<!-- results: written by doc/table.py from the CI run of 3a7f88b; do not edit -->
+
+| row | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| residual | at most 100 nA | 15.6 / 22.184 / 29.108 | 23.56 / 58.827 / 24.521 | 32.21 / 21.838 / 28.819 | schematic, array extracted |
+| count_tt | 191 to 193 counts | 192 |  |  | schematic, array extracted |
+| count | 190 to 194 counts | 192 | 191 | 192 | schematic, array extracted |
+| channel_tt | at most 2 counts | 0.020945 |  |  | schematic, array extracted |
+| channel | at most 3 counts | 0.020945 | 0.22105 | 1.1994 | schematic, array extracted |
+| idac_dnl | at most 0.5 LSB | 0.421 (worst of 20 samples) |  |  | schematic, array extracted |
+| idac_inl | at most 1 LSB | 0.644 (worst of 20 samples) |  |  | schematic, array extracted |
+| ota_gain | at least 60 dB | 83.082 | 83.282 | 81.684 | schematic |
+| ota_pm | at least 55 deg | 130.82 | 120.22 | 141.71 | schematic |
+| vbuf_pm | at least 45 deg | 82.072 / 66.524 | 78.25 / 69.872 | 80.13 / 63.483 | schematic |
+| wakeup | at most 20 us | 19.999 | 19.999 | 19.999 | schematic, array extracted |
+| pd_current | at most 1 uA |  |  | 0.0058594 | schematic, array extracted |
+| supply | at most 80 uA | 35.336 |  |  | schematic, array extracted |
+| model_agreement | at most 2 counts | 0 | 1 | 0 | model against transistors (schematic, array extracted) |
+| model_resistance_error (stretch) | at most 0.1 % | 0.16233 | 0.22419 | 0.16662 | model, block parameters at the corner |
+| noise (stretch) | at most 0.5 nA | 0.50477 | 0.54399 | 0.4823 | schematic, array extracted, .noise estimate |
+| seq_bench | at most 0 | 0 |  |  | RTL in Icarus |
+| seq_checks | at least 1 | 376 |  |  | RTL in Icarus |
+| seq_reset | at most 0 | 0 |  |  | RTL in Icarus |
+| flow_violations | at most 0 | 0 |  |  | OpenROAD flow, sky130hd |
+| flow_setup | at least 0 ns | 297.49 |  |  | OpenROAD flow, sky130hd |
+| flow_hold | at least 0 ns | 0.2072 |  |  | OpenROAD flow, sky130hd |
+| flow_derate | at least 5 % | 5 |  |  | OpenROAD flow, sky130hd |
+| flow_period | at most 1000 ns | 1000 |  |  | OpenROAD flow, sky130hd |
+| reset_release | at most 18 us | 17.501 | 17.502 | 17.501 | schematic, array extracted |
+| start_during_hold | at most 0 | 0 |  |  | RTL in Icarus |
+| start_during_hold_checks | at least 10 | 14 |  |  | RTL in Icarus |
+| idac_wander | at most 10 nA | 6.3864 |  |  | schematic, array extracted |
+| fbdac_source_tt | 1.994 to 2.006 uA | 1.9986 |  |  | schematic, array extracted |
+| fbdac_source | 1.984 to 2.016 uA | 1.9986 | 1.9995 | 2.0101 | schematic, array extracted |
+| fbdac_sink_tt | 1.994 to 2.006 uA | 1.9999 |  |  | schematic, array extracted |
+| fbdac_sink | 1.984 to 2.016 uA | 1.9999 | 1.9975 | 2.0001 | schematic, array extracted |
+| array_dnl | at most 0.5 LSB | 0.404 (worst of 20 samples) |  |  | extracted array |
+| array_inl | at most 1 LSB | 0.563 (worst of 20 samples) |  |  | extracted array |
+
 <!-- end of results -->
 
 ## Curves
 
+Each plot is made by `doc/plots.py` from the run's folders (`make datasheet-plots`) and names its
+view.
+
+![transfer](plots/transfer.png)
+
+The transfer of a 256-cycle conversion with the IDAC off, in the model with each corner's block
+parameters, with the count bench's transistor points at 1.000 uA. The model's staircase sits on
+the ideal line N (I_in + 2 uA) / 4 uA within a count.
+
+![resistance error](plots/resistance_error.png)
+
+The model's resistance error over the sweep, 4096-cycle conversions with noise drawn. It falls
+with the baseline current, so 320 kOhm (1.56 uA of baseline, where one count is 0.0625 % of the
+baseline) is the worst line at every corner.
+
+![IDAC linearity](plots/idac_linearity.png)
+
+DNL and INL of the IDAC with its unit array extracted, over the 20 mismatch samples at tt, the
+worst sample drawn in colour.
+
+![loop gain](plots/loop_gain.png)
+
+The integrator's loop (10 kOhm sensor, crossing at its upper unity-gain frequency) and the VDAC
+buffer's loop at its lowest-margin code and sensor, at the three corners.
+
+![wake-up](plots/wake.png)
+
+A wake-up at tt with a conversion requested as PD falls: the VDAC buffer brings SNS_TOP to its
+level within 5 us, the IDAC takes its code as the measurement starts at the end of the hold, and
+the integrator's reset opens at 17.5 us. The first valid decision comes at 19.999 us.
+
+![noise](plots/noise.png)
+
+Input-referred current noise at 100 kOhm from .noise, with the six largest contributors. The
+VDAC buffer's input pair and single fingers of the IDAC array lead.
+
+![IDAC array](colmox_idac_array.png)
+
+The drawn IDAC unit array: common-centroid fingers with the reference in the middle and a ring of
+dummies.
+
 ## Limits of this data
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so every noise
-figure is an estimate from .noise of the static channel, weighted by a conversion's boxcar.
+- Every figure is simulated; nothing has been measured.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so every noise
+  figure is an estimate from .noise of the static channel, weighted by a conversion's boxcar. The
+  stretch row for noise is missed at tt and ss_cold.
+- The model's resistance error misses the 0.1 % stretch row at 320 kOhm, where the count's
+  quantisation and the noise estimate are of that size.
+- Only the IDAC unit array is drawn. The integrator's reset switch switches its own body, which
+  needs an isolated p-well once drawn, and its junctions are not in the schematic.
+- Outside the three corners, at ff with 85 C and 1.62 V and at ff with 85 C, 1.98 V and high R and
+  C, the wake-up reads 168 and 176 us, because SNS_TOP's cycle means follow the feedback pattern
+  over more than two decisions by up to 0.16 mV (the crossings record). Every other row holds
+  there.
