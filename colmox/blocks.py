@@ -10,7 +10,7 @@ import numpy as np
 
 from colmox import bitstream
 from colmox.noise import NoiseError, read_ascii_raw
-from colmox.posts import CLOCK_PERIOD, PostError, cycle_means, figures, need
+from colmox.posts import CLOCK_PERIOD, cycle_means, figures, need
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"

@@ -270,7 +270,6 @@ def write_wake_run(run, idac_at=12.3e-6, top_at=9.0e-6, release_at=22.5e-6, pd_a
     (2 sink, 1 source, 0 dumped) to an offset of the IDAC current in that cycle, and settling is
     (amplitude, end) of an error on the IDAC current that lasts until end."""
     time = np.arange(0, stop, 5e-9)
-    half = np.floor((time - 0.5e-6) / 0.5e-6).astype(int)
     fall_index = np.floor((time - 0.5e-6) / 1e-6).astype(int)
     release_fall = int(round((release_at - 0.5e-6) / 1e-6))
     decision = np.array([int(c) for c in pattern])[np.mod(fall_index, len(pattern))]
