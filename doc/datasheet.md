@@ -153,8 +153,8 @@ buffer).
 
 ## Curves
 
-Each plot is made by `doc/plots.py` from the run's folders (`make datasheet-plots`) and names its
-view.
+Each plot but the last is made by `doc/plots.py` from the run's folders (`make datasheet-plots`)
+and names its view and run. The picture of the array is made from its GDS by `layout/plot.py`.
 
 ![transfer](plots/transfer.png)
 
@@ -171,7 +171,7 @@ baseline) is the worst line at every corner.
 ![IDAC linearity](plots/idac_linearity.png)
 
 DNL and INL of the IDAC with its unit array extracted, over the 20 mismatch samples at tt, the
-worst sample drawn in colour.
+sample with the largest |DNL| or |INL| drawn in colour.
 
 ![loop gain](plots/loop_gain.png)
 
@@ -206,5 +206,5 @@ dummies.
   needs an isolated p-well once drawn, and its junctions are not in the schematic.
 - Outside the three corners, at ff with 85 C and 1.62 V and at ff with 85 C, 1.98 V and high R and
   C, the wake-up reads 168 and 176 us, because SNS_TOP's cycle means follow the feedback pattern
-  over more than two decisions by up to 0.16 mV (the crossings record). Every other row holds
-  there.
+  over more than two decisions by up to 0.16 mV (the crossings record, made on commit 54aacc3).
+  Every other row holds there.
