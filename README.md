@@ -202,17 +202,20 @@ change has its note in `doc/notes/`.
 
 The CI run of 3a7f88b (`.ci/run` on a clean clone on this machine's 8 cores, nothing else running)
 took 166 CPU-minutes and 28.2 minutes of wall time: the macro's benches 23.2 minutes and its three
-planted faults, run after them, 3.9. The run of aeb3da4 just before it, with the same benches,
-took 151 CPU-minutes and 26.1 minutes. The budgets are 75 CPU-minutes and 30 minutes, so the CPU
-budget is missed by more than twice; on a 2-core machine the same CPU time needs at least 83
-minutes of the 120 that CI allows. The channel bench cost 0.91, 1.12 and 1.02 CPU-s a clock cycle
+planted faults, run after them, 3.9. Two more runs with the same benches took 151 CPU-minutes and
+26.1 minutes (aeb3da4) and 182 CPU-minutes and 30.7 minutes (47405e9, which changed only an
+unused import and a test), so the same work costs 10 % more or less from run to run here. The
+budgets are 75 CPU-minutes and 30 minutes: the CPU budget is missed by more than twice, and the
+wall time by the slowest run. On a 2-core machine 182 CPU-minutes need at least 91 of the 120
+minutes that CI allows. The channel bench cost 0.91, 1.12 and 1.02 CPU-s a clock cycle
 at tt, ss_cold and ff_hot (its own `cpu_s_per_cycle`), against 0.3, and the agree bench's
-transistor run 1.04, 1.15 and 0.92 over its 560 cycles. Both budgets stand in `signoff/pending`.
+transistor run 1.04, 1.15 and 0.92 over its 560 cycles. The budgets stand in `signoff/pending`.
 
 Since the CI run of 0f7fdc1 (103 CPU-minutes), the model's two benches, the feedback DAC bench,
-the sequencer's bench and flow, and two faults were added. The agree bench's transistor run,
-about 560 cycles at each corner, is most of that; the block simulations that give the model its
-parameters cost about a minute a corner in each of the two model benches, the OpenROAD flow about
+the sequencer's bench and flow, and two faults were added. In the run of 47405e9 the agree bench's
+transistor run, about 560 cycles at each corner, took 29 CPU-minutes, and the block simulations
+that give the model its parameters 17 CPU-minutes over both model benches and the three corners
+(half of it the DC sweep of the IDAC segments and the VDAC levels); the OpenROAD flow takes about
 3 CPU-minutes, and the sequencer's benches seconds.
 
 The run of 7b0be01 took 292 CPU-minutes and 64 minutes, with the channel at 2.42 to 2.67 CPU-s a
