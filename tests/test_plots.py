@@ -11,32 +11,34 @@ from model.params import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-SPEC = CASES / "plots_run" / "colmox" / "spec"
 
 specification = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
 plots = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(plots)
 
+maker = importlib.util.spec_from_file_location("make_plots_run", CASES / "make_plots_run.py")
+make_plots_run = importlib.util.module_from_spec(maker)
+maker.loader.exec_module(make_plots_run)
+
 
 @pytest.fixture
 def spec(tmp_path):
-    """A copy of the fixture run, free to break."""
-    copy = tmp_path / "signoff"
-    shutil.copytree(CASES / "plots_run", copy)
-    return copy / "colmox" / "spec"
+    """A fixture run written for this test, free to break."""
+    make_plots_run.main(tmp_path / "signoff")
+    return tmp_path / "signoff" / "colmox" / "spec"
 
 
-def test_integrator_loop_margin_at_the_last_fall():
+def test_integrator_loop_margin_at_the_last_fall(spec):
     # exact answers from tests/cases/make_plots_run.py; the rising crossing sits near 10 Hz
-    loops = plots.ota_loops(SPEC)
+    loops = plots.ota_loops(spec)
     assert loops["tt"].margin_deg == pytest.approx(59.29, abs=0.2)
     assert loops["tt"].crossing_hz == pytest.approx(781.5e3, rel=0.01)
     assert loops["ss_cold"].margin_deg == pytest.approx(71.95, abs=0.2)
     assert loops["ff_hot"].margin_deg == pytest.approx(48.07, abs=0.2)
 
 
-def test_vbuf_lowest_margin():
-    loops = plots.vbuf_loops(SPEC, "tt")
+def test_vbuf_lowest_margin(spec):
+    loops = plots.vbuf_loops(spec, "tt")
     assert len(loops) == 6
     worst = plots.worst_loop(loops)
     assert worst.name == "320 kOhm, code 14"
@@ -51,8 +53,8 @@ def test_phase_margin_of_a_loop_below_unity_fails():
         plots.phase_margin(frequency, np.full(61, -3.0), np.full(61, -90.0))
 
 
-def test_idac_worst_sample():
-    samples = plots.idac_samples(SPEC)
+def test_idac_worst_sample(spec):
+    samples = plots.idac_samples(spec)
     assert list(samples) == [1, 2]
     assert plots.worst_sample(samples) == 2
     dnl, inl = samples[1]
@@ -64,17 +66,17 @@ def test_idac_worst_sample():
     assert plots.worst_sample({1: samples[2], 2: samples[1]}) == 1
 
 
-def test_count_points_and_model_transfer():
-    assert plots.count_points(SPEC) == {"tt": 192, "ss_cold": 191, "ff_hot": 193}
-    params = plots.model_parameters(SPEC)
+def test_count_points_and_model_transfer(spec):
+    assert plots.count_points(spec) == {"tt": 192, "ss_cold": 191, "ff_hot": 193}
+    params = plots.model_parameters(spec)
     assert list(params) == ["tt"]
     counts = plots.model_transfer(params["tt"], [-1e-6, 0.0, 1e-6, 1.5e-6])
     assert list(counts) == [64, 128, 192, 224]
     assert plots.ideal_count(1e-6) == 192
 
 
-def test_noise_contributors_referred_to_the_input():
-    found = plots.noise_densities(SPEC / "noise" / "tt" / "noise.raw")
+def test_noise_contributors_referred_to_the_input(spec):
+    found = plots.noise_densities(spec / "noise" / "tt" / "noise.raw")
     assert [plots.device_label(device) for device, _, _ in found.parts] == [
         "xa.xm1", "xa.xm2", "xb.x8", "xb.x7", "xc.xm5", "rsensor"]
     assert found.parts[0][2] == pytest.approx(np.full(13, 4e-12), rel=1e-6)
@@ -154,8 +156,8 @@ def test_garbled_loop_fails(spec):
         plots.ota_loops(spec)
 
 
-def test_command_line_with_an_incomplete_run_fails(tmp_path, capsys):
+def test_command_line_with_an_incomplete_run_fails(spec, tmp_path, capsys):
     out = tmp_path / "plots"
-    assert plots.main(["--runs", str(CASES / "plots_run"), "--out", str(out), "--label", "test"]) == 1
+    assert plots.main(["--runs", str(spec.parents[1]), "--out", str(out), "--label", "test"]) == 1
     assert "no run at ss_cold" in capsys.readouterr().err
     assert not out.exists()

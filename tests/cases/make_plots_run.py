@@ -1,13 +1,14 @@
-"""Writes plots_run/, a small sign-off run folder for the datasheet plots' readers."""
+"""Writes a small sign-off run folder for the datasheet plots' readers (tests/test_plots.py
+builds one for each test)."""
 
 import json
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).parent
-SPEC = HERE / "plots_run" / "colmox" / "spec"
 
 
 def loop_gain(frequency, plateau, zero_hz, poles_hz):
@@ -54,12 +55,13 @@ def write_raw(path, vectors, points):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main():
-    shutil.rmtree(HERE / "plots_run", ignore_errors=True)
+def main(root: Path):
+    shutil.rmtree(root, ignore_errors=True)
+    spec = root / "colmox" / "spec"
 
     # count bench
     for corner, ones in (("tt", 192), ("ss_cold", 191), ("ff_hot", 193)):
-        folder = SPEC / "count" / corner
+        folder = spec / "count" / corner
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(f"ones = {ones}\nxp_move_mv = 6.7\n")
 
@@ -69,7 +71,7 @@ def main():
     first[40] += 45e-9
     second = 100e-9 * (code + 0.6 * np.sin(np.pi * code / 255))
     for number, current in ((1, first), (2, second)):
-        folder = SPEC / "idac" / f"tt_sample_{number}"
+        folder = spec / "idac" / f"tt_sample_{number}"
         folder.mkdir(parents=True)
         np.savetxt(folder / "idac.data", np.column_stack([code, -current]), fmt="%.10e")
 
@@ -77,7 +79,7 @@ def main():
     frequency = np.logspace(0, 8, 81)
     for corner, second_pole in (("tt", 1e6), ("ss_cold", 2e6), ("ff_hot", 0.5e6)):
         poles = (1e5, second_pole)
-        write_loop(SPEC / "ota" / corner / "ota_loop.data", frequency,
+        write_loop(spec / "ota" / corner / "ota_loop.data", frequency,
                    loop_gain(frequency, 10.0, 100.0, poles))
         crossing, margin = exact_margin(10.0, 100.0, poles)
         print(f"ota {corner}: {margin:.3f} deg at {crossing:.6g} Hz")
@@ -87,7 +89,7 @@ def main():
     for resistance, poles in (("10000.0", {0: 3e6, 14: 2.5e6, 31: 2.8e6}),
                               ("320000.0", {0: 1.5e6, 14: 0.9e6, 31: 1.2e6})):
         for vcode, pole in poles.items():
-            write_loop(SPEC / "vbuf" / f"tt_rbase_{resistance}" / f"vbuf_loop_code{vcode}.data",
+            write_loop(spec / "vbuf" / f"tt_rbase_{resistance}" / f"vbuf_loop_code{vcode}.data",
                        frequency, loop_gain(frequency, 2000.0, 1e-3, (200.0, pole)))
             crossing, margin = exact_margin(2000.0, 1e-3, (200.0, pole))
             print(f"vbuf {resistance} code {vcode}: {margin:.3f} deg at {crossing:.6g} Hz")
@@ -106,15 +108,15 @@ def main():
         vectors[f"onoise.{device}" if device.startswith("m.") else f"onoise_{device}"] = 5 * value * flat
         if device.startswith("m."):
             vectors[f"onoise.{device}.id"] = 5 * value * flat
-    write_raw(SPEC / "noise" / "tt" / "noise.raw", vectors, frequency.size)
+    write_raw(spec / "noise" / "tt" / "noise.raw", vectors, frequency.size)
 
     # model at tt alone
     params = json.loads((HERE / "model_ideal.json").read_text())
     params["corner"] = "tt"
-    folder = SPEC / "model" / "tt"
+    folder = spec / "model" / "tt"
     folder.mkdir(parents=True)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
 
 if __name__ == "__main__":
-    main()
+    main(Path(sys.argv[1]))
