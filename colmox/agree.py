@@ -17,12 +17,18 @@ def count_difference(model: tuple, transistors: tuple) -> int:
     return max(abs(int(m) - int(t)) for m, t in zip(model, transistors))
 
 
-def agree(folder, header, netlist, corner) -> None:
-    transistors = blocks.start(blocks.BENCHES / "agree.sp", folder / "transistors", header, netlist)
+def parameter_file(folder, header, netlist, corner):
+    """Run the block simulations, write the model's parameter file and print its figures."""
     values = blocks.parameters(folder, header, netlist, corner)
     path = folder / "params.json"
     blocks.write_parameters(path, values)
     blocks.print_parameters(values)
+    return path
+
+
+def agree(folder, header, netlist, corner) -> None:
+    transistors = blocks.start(blocks.BENCHES / "agree.sp", folder / "transistors", header, netlist)
+    path = parameter_file(folder, header, netlist, corner)
 
     model = readout.agree(load(path), blocks.AGREE_RBASE, blocks.AGREE_VCODE, blocks.AGREE_ICODE,
                           -0.1, 256)
@@ -37,11 +43,7 @@ def agree(folder, header, netlist, corner) -> None:
 
 
 def sweep(folder, header, netlist, corner) -> int:
-    values = blocks.parameters(folder, header, netlist, corner)
-    path = folder / "params.json"
-    blocks.write_parameters(path, values)
-    blocks.print_parameters(values)
-    return cli.main(["sweep", str(path)])
+    return cli.main(["sweep", str(parameter_file(folder, header, netlist, corner))])
 
 
 def main(argv=None) -> int:

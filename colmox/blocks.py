@@ -5,12 +5,14 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 from colmox import bitstream
 from colmox.noise import NoiseError, read_ascii_raw
 from colmox.posts import CLOCK_PERIOD, cycle_means, figures, need
+from model import loop
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -73,9 +75,9 @@ def start(deck: Path, folder: Path, header: Path, netlist: Path, extra: dict = N
     for name, text in (extra or {}).items():
         (folder / name).write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT, env=environment)
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
 
 
 def finish(process, folder: Path) -> dict:
@@ -175,9 +177,8 @@ def parameters(folder: Path, header: Path, netlist: Path, corner: str) -> dict:
         raise BlockError(str(error)) from None
 
     # the follow run drives SNS_BOT with the agreement point's own pattern
-    current = (vdac[AGREE_VCODE] - VREF) / AGREE_RBASE - (
-        thermometer[:AGREE_ICODE // 16].sum()
-        + sum(binary[3 - bit] for bit in range(4) if AGREE_ICODE >> bit & 1))
+    segments = {"idac_thermometer_a": thermometer, "idac_binary_a": binary}
+    current = (vdac[AGREE_VCODE] - VREF) / AGREE_RBASE - idac_at(segments, AGREE_ICODE)
     states = decision_pattern(current, FOLLOW_CYCLES)
     run(BENCHES / "params_follow.sp", folder / "follow", header, netlist,
         {"follow_pattern.spice": follow_source(states, gm)})
@@ -235,5 +236,7 @@ def print_parameters(values: dict) -> None:
 
 
 def idac_at(values: dict, code: int) -> float:
-    thermometer = sum(values["idac_thermometer_a"][:code // 16])
-    return thermometer + sum(values["idac_binary_a"][3 - bit] for bit in range(4) if code >> bit & 1)
+    """IDAC current of a code from the segment currents, as the model adds them up."""
+    segments = SimpleNamespace(idac_thermometer_a=np.asarray(values["idac_thermometer_a"]),
+                               idac_binary_a=np.asarray(values["idac_binary_a"]))
+    return float(loop.idac_current(segments, code))
