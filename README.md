@@ -120,7 +120,8 @@ above about -75 nA. INT only rises further under a constant input, so a step who
 INT above VREF at any strobe after its forced cycles has rejected its bit and ends there. A
 rejected step that is microamps off therefore lasts a few cycles and INT stays off the rail, while
 one just below the threshold runs nearly its full length. A calibration takes at most 450 cycles,
-and 276 in the 10 kOhm channel bench at tt (CI run of 7b0be01).
+and 276 in the 10 kOhm channel bench at tt (transistors, schematic with the array extracted, CI
+run of 7b0be01).
 
 A conversion resets the integrator for 2 cycles and then runs N = 256 or 4096 feedback cycles.
 The first feedback cycle is a forced source, counted as a zero, so that the feedback covers
@@ -209,7 +210,8 @@ budgets are 75 CPU-minutes and 30 minutes: the CPU budget is missed by more than
 wall time by the slowest run. On a 2-core machine 182 CPU-minutes need at least 91 of the 120
 minutes that CI allows. The channel bench cost 0.91, 1.12 and 1.02 CPU-s a clock cycle
 at tt, ss_cold and ff_hot (its own `cpu_s_per_cycle`), against 0.3, and the agree bench's
-transistor run 1.04, 1.15 and 0.92 over its 560 cycles. The budgets stand in `signoff/pending`.
+transistor run 1.04, 1.15 and 0.92 over its 560 cycles; in the run of 47405e9 the channel took
+0.96, 1.11 and 1.10 CPU-s a cycle. The budgets stand in `signoff/pending`.
 
 Since the CI run of 0f7fdc1 (103 CPU-minutes), the model's two benches, the feedback DAC bench,
 the sequencer's bench and flow, and two faults were added. In the run of 47405e9 the agree bench's

@@ -67,7 +67,9 @@ cycle. COUNT holds the ones, so that
     I_in = I_sensor - I_idac = 4 uA x COUNT / N - 2 uA.
 
 For example, with the IDAC at code 150 (15.0 uA) and a 10 kOhm sensor at VDAC code 12 (1.046 V,
-14.63 uA), I_in is -0.38 uA and a 256-cycle conversion counts 104. A readout works in the units of
+14.63 uA), I_in is -0.38 uA and a 256-cycle conversion counts 104 (the agree bench at tt in the
+CI run of 3a7f88b, where the transistors, schematic with the array extracted, and the model both
+count 104). A readout works in the units of
 the two DACs, which copy the same bias: the baseline current is CAL x 100 nA plus the first
 conversion's I_in, and a gas step moves the conductance by the change of I_in over SNS_TOP less
 VREF.

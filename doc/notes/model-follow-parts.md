@@ -7,7 +7,8 @@ errors of the feedback DAC's levels: SNS_TOP sat at its DC value in every sourci
 moved by the measured follow in every sinking one. At tt the agree bench's block simulation
 measured a follow of -2.39 mV on SNS_TOP, so the model read a sink 239 nA larger at 10 kOhm and
 counted 98 and 195 where the transistors counted 104 and 208 (`signoff sim` of the agree bench at
-tt on commit ef46656). The transistors' counts were the ideal ones for the DC currents, 103.9 and
+tt, schematic with the array extracted, on the uncommitted tree just before ef46656, which still
+held the first follow deck described below). The transistors' counts were the ideal ones for the DC currents, 103.9 and
 207.9.
 
 ## Cause
@@ -21,13 +22,16 @@ error it does not cancel, and the model counted the whole follow as gain error.
 
 The first follow simulation also drove SNS_BOT from a stiff source with 50 ns edges, which kicked
 SNS_TOP harder than the integrator's input does. SNS_BOT is now loaded by the amplifier's
-measured admittance, gm to VREF, and the feedback DAC is a current pattern; the follow at tt read
--1.54 mV that way, against the -0.85 mV that the channel bench reads in the converting channel.
+measured admittance, gm to VREF, and the feedback DAC is a current pattern. In the CI run of
+3a7f88b the follow at tt reads -1.54 mV that way (agree and model benches' block simulation),
+against the -0.85 mV that the channel bench reads in the converting channel (schematic with the
+array extracted).
 
 ## Fix
 
 The model writes each part as its DC value plus k I_c, with k the measured follow over
 -(I_source + I_sink). The parts then add to the node's loading beside the sensor's 1/(gm R) and
-scale INT's swing, but leave the count alone. At tt the model then counts 104 and 208, as the
-transistors do. A part that followed the decision itself, such as charge from the steering edges,
+scale INT's swing, but leave the count alone. In the CI run of 3a7f88b the model then counts
+104/208, 106/210 and 106/209 at tt, ss_cold and ff_hot against the transistors' 104/208, 107/211
+and 106/209. A part that followed the decision itself, such as charge from the steering edges,
 would still show in the agree bench as a count difference.
