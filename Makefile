@@ -41,7 +41,7 @@ $(COSIM): $(RTL)
 # IDAC unit array, drawn by Magic; the script writes no GDS when Magic's DRC finds errors
 ARRAY_GDS := build/layout/colmox_idac_array.gds
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
-.PHONY: layout
+.PHONY: layout array-netlist
 layout: $(ARRAY_GDS)
 all: layout
 
@@ -50,6 +50,16 @@ $(ARRAY_GDS): layout/colmox_idac_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
 	@grep "DRC errors" build/layout/magic.log
 	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# The array as the macro's benches simulate it: Magic's extraction, matched by signoff, less the
+# dummy fingers whose every terminal is on VSSA
+ARRAY_SIM := build/layout/colmox_idac_array.sim.spice
+array-netlist: $(ARRAY_SIM)
+all: array-netlist
+
+$(ARRAY_SIM): $(ARRAY_GDS) layout/simulated_netlist.py signoff/colmox_idac_array.toml
+	signoff extract signoff/colmox_idac_array.toml colmox_idac_array
+	python3 layout/simulated_netlist.py build/extracted/colmox_idac_array.spice $@
 
 # Picture of the array for the documents, from the GDS
 doc/colmox_idac_array.png: $(ARRAY_GDS) layout/plot.py
