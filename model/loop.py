@@ -7,8 +7,8 @@ import numpy as np
 BASELINE_LIMIT = 15e-6
 IDAC_CODES = 256
 SEARCH_BITS = 8
-SEARCH_CYCLES = 54
-FORCED_CYCLES = 2
+SEARCH_CYCLES = 40
+FORCED_CYCLES = 1
 
 
 class ModelError(RuntimeError):
@@ -94,14 +94,15 @@ class Integrator:
         self.level = np.full(point.resistance.size, params.vref_v)
         self.node = integrator_current(params, point, self.level, 0.0) / params.ota_gm_s
 
-    def step(self, feedback, noise=0.0):
-        """One cycle; returns the charge that the move of SNS_BOT put on the sensor's shunt."""
+    def step(self, feedback, noise=0.0, share=1.0):
+        """One cycle, or a share of one; returns the charge that the move of SNS_BOT put on the
+        sensor's shunt."""
         params = self.params
         current = integrator_current(params, self.point, self.level, feedback, noise)
         node = current / params.ota_gm_s
         shunt = params.c_sensor_f * (node - self.node)
         self.node = node
-        self.level = self.level - (current * params.period_s - shunt) / params.c_int_f
+        self.level = self.level - (current * params.period_s * share - shunt) / params.c_int_f
         return shunt
 
     def decision(self):
@@ -158,9 +159,12 @@ def convert(params, point: Channel, cycles: int, noise=None, trace=False) -> Con
 def calibrate(params, resistance, top):
     """IDAC code from the binary search, MSB first, run without noise.
 
-    Each step resets the integrator, forces the feedback to source for 2 of its 54 cycles and
-    leaves it off after. The trial bit is kept unless a strobe after the forced cycles sees INT
-    at or above the comparator's threshold, where the sequencer ends the step.
+    Each step resets the integrator, forces the feedback to source for the first of its 40
+    cycles and leaves it off after. The reset opens on a CLK fall, so the comparator strobes half
+    a cycle into each cycle, and the step's last strobe comes after 39.5 cycles: a bit is kept
+    while the input is above -2 uA / 39.5, about -50.6 nA. The trial bit is kept unless a strobe
+    after the forced cycles sees INT at or above the comparator's threshold, where the sequencer
+    ends the step.
     """
     resistance, top = (np.atleast_1d(array).ravel() for array in np.broadcast_arrays(
         np.asarray(resistance, dtype=float), np.asarray(top, dtype=float)))
@@ -169,10 +173,12 @@ def calibrate(params, resistance, top):
         trial = kept | (1 << bit)
         integrator = Integrator(params, channel(params, resistance, top, trial))
         rejected = np.zeros(resistance.size, dtype=bool)
-        for cycle in range(SEARCH_CYCLES):
-            forced = cycle < FORCED_CYCLES
-            integrator.step(params.source_a if forced else 0.0)
-            if not forced:
+
+        # half cycles, with a strobe at the end of each even one
+        for half in range(2 * SEARCH_CYCLES - 1):
+            forced = half < 2 * FORCED_CYCLES
+            integrator.step(params.source_a if forced else 0.0, share=0.5)
+            if not forced and half % 2 == 0:
                 rejected |= ~integrator.decision()
         kept = np.where(rejected, kept, trial)
     return kept

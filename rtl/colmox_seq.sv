@@ -8,8 +8,9 @@
 module colmox_seq #(
   parameter int HOLD_CYCLES  = 13,
   parameter int BOOST_CYCLES = 4,
-  parameter int STEP_CYCLES  = 56,
-  parameter int FORCE_CYCLES = 2
+  parameter int STEP_CYCLES  = 43,
+  parameter int STEP_RESET   = 3,
+  parameter int FORCE_CYCLES = 1
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -61,7 +62,7 @@ module colmox_seq #(
 
   // The first strobe after the forced cycles reaches bit_in two cycles after they end. Earlier
   // strobes would also see what is left of the previous step on C_int after a weak reset.
-  wire judging = (cycle >= 13'(FORCE_CYCLES + 4)) && (cycle <= 13'(STEP_CYCLES - 1));
+  wire judging = (cycle >= 13'(STEP_RESET + FORCE_CYCLES + 2)) && (cycle <= 13'(STEP_CYCLES - 1));
 
   assign idac = code;
 
@@ -127,8 +128,10 @@ module colmox_seq #(
             fb_src_d <= 1'b0;
           end
 
-          // One step: 2 reset cycles, then integration with the source forced on for the first
-          // FORCE_CYCLES. The decision strobed as the next step begins is read at its cycle 1.
+          // One step: STEP_RESET reset cycles, then integration with the source forced on for the
+          // first FORCE_CYCLES. The decision strobed as the next step begins is read at its cycle 1.
+          // One forced cycle in 40 sets the bit's threshold near -50 nA, and the third reset cycle
+          // keeps a slow reset's residue from the step before well inside that.
           // INT only rises further under a constant input, so a step that sees INT above VREF
           // after its forced cycles ends at once with its bit rejected. That keeps INT off the
           // rail, where the virtual ground would be lost and the sensor's capacitance charged.
@@ -156,11 +159,11 @@ module colmox_seq #(
                   end
                 end
               end
-              13'd2: begin
+              13'(STEP_RESET): begin
                 rst_d    <= 1'b0;
                 fb_src_d <= 1'b1;
               end
-              13'(2 + FORCE_CYCLES): fb_src_d <= 1'b0;
+              13'(STEP_RESET + FORCE_CYCLES): fb_src_d <= 1'b0;
               13'(STEP_CYCLES - 1): begin
                 cycle <= '0;
                 step  <= step + 4'd1;
@@ -199,7 +202,8 @@ module colmox_seq #(
         endcase
 
         // The hold's last cycles already reset the integrator, so a measurement that was waiting
-        // for the hold skips its own first reset cycle.
+        // for the hold keeps one reset cycle of its own, and a search sets its first trial code
+        // here.
         if (begin_measurement) begin
           pending <= 1'b0;
           done    <= 1'b0;
@@ -207,11 +211,13 @@ module colmox_seq #(
           len_q   <= len;
           step    <= '0;
           rejected <= 1'b0;
-          cycle    <= hold_ends ? 13'd1 : 13'd0;
           if (mode == MODE_CONVERT || mode == 2'd3) begin
+            cycle <= hold_ends ? 13'd1 : 13'd0;
             code  <= icode;
             state <= CONV;
           end else begin
+            cycle <= hold_ends ? 13'(STEP_RESET - 1) : 13'd0;
+            code  <= 8'h80;
             state <= CAL;
           end
         end

@@ -12,7 +12,7 @@ from model.cli import main
 CASES = Path(__file__).parent / "cases"
 IDEAL = CASES / "model_ideal.json"
 ROOT = Path(__file__).parent.parent
-THRESHOLD = -2e-6 * 2 / 54
+THRESHOLD = -2e-6 * 1 / 39.5
 
 
 def ideal_with(**changes):
@@ -33,7 +33,7 @@ def expected(current, cycles, source=2e-6, sink=2e-6):
 
 
 def ideal_search(p, sensor_current):
-    """The search's result where a bit is kept while the input is above -74 nA."""
+    """The search's result where a bit is kept while the input is above -50.6 nA."""
     kept = 0
     for bit in reversed(range(8)):
         trial = kept | (1 << bit)
@@ -166,19 +166,19 @@ def test_search_with_nominal_segments(resistance):
 
 @pytest.mark.parametrize("margin, code", [(2e-9, 16), (-2e-9, 15)])
 def test_search_threshold(margin, code):
-    # 1.6 uA less 74 nA keeps code 16 when the sensor gives 2 nA more and drops it for 2 nA less
+    # 1.6 uA less 50.6 nA keeps code 16 when the sensor gives 2 nA more and drops it for 2 nA less
     p = ideal_with()
     sensor = 1.6e-6 + THRESHOLD + margin
     assert loop.calibrate(p, 100e3, p.vref_v + sensor * 100e3)[0] == code
 
 
 def test_search_follows_a_segment_mismatch():
-    # 14.44 uA at 10 kOhm: code 145 with nominal segments, 143 when the ninth is 1.9 uA
+    # 14.44 uA at 10 kOhm: code 144 with nominal segments, 143 when the ninth is 1.9 uA
     segments = [1.6e-6] * 15
     segments[8] = 1.9e-6
     p = ideal_with(idac_thermometer_a=segments)
     top = p.vdac_v[12]
-    assert loop.calibrate(ideal_with(), 10e3, top)[0] == 145
+    assert loop.calibrate(ideal_with(), 10e3, top)[0] == 144
     assert loop.calibrate(p, 10e3, top)[0] == 143 == ideal_search(p, (top - p.vref_v) / 10e3)
 
 

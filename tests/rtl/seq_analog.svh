@@ -5,7 +5,13 @@
   localparam real CINT = 20e-12;
   localparam real FEEDBACK = 2e-6;
   localparam real LSB = 100e-9;
-  localparam real THRESHOLD = -FEEDBACK * 2e-6 / 54e-6;
+
+  // A search step keeps its bit while the input is above this: the forced source's charge spread
+  // over the input's time from the reset's opening to the step's last strobe, half a cycle after
+  // the step's reset cycles. The sequencer's parameters are read at run time, since a constant
+  // can't name them.
+  real threshold;
+  initial threshold = -FEEDBACK * dut.FORCE_CYCLES / (dut.STEP_CYCLES - dut.STEP_RESET - 0.5);
 
   // Integrator: INT falls while the input and the feedback source charge into SNS_BOT
   real sensor = 0.0;

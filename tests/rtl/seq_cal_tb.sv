@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 // Calibration search of colmox_seq around a behavioural integrator: the code must match an ideal
-// search with the -74 nA threshold, a rejected step must end within a few cycles of INT crossing
+// search with the step's threshold, a rejected step must end within a few cycles of INT crossing
 // VREF, and INT must never ride above VREF for a whole step. An input below -2 uA lifts INT above
 // VREF during the forced cycles already, and the step ends three strobes after they do.
 module seq_cal_tb;
@@ -26,7 +26,7 @@ module seq_cal_tb;
   function automatic logic [7:0] ideal_code(input real current);
     logic [7:0] code = 8'd0;
     for (int b = 7; b >= 0; b--)
-      if (current - (code | (8'd1 << b)) * LSB > THRESHOLD) code = code | (8'd1 << b);
+      if (current - (code | (8'd1 << b)) * LSB > threshold) code = code | (8'd1 << b);
     return code;
   endfunction
 
@@ -46,7 +46,8 @@ module seq_cal_tb;
     check(idac == expected, $sformatf("code %0d for %0.3f uA, ideal %0d", idac, current * 1e6, expected));
     check(cal == expected, "CAL holds the searched code");
     check(longest_above <= 5, $sformatf("INT above VREF for %0d strobes", longest_above));
-    check(($realtime - began) / 1000.0 <= 8 * 56 + 10, "a calibration takes at most 8 steps of 56 cycles");
+    check(($realtime - began) / 1000.0 <= 8 * dut.STEP_CYCLES + 10,
+          $sformatf("a calibration takes at most 8 steps of %0d cycles", dut.STEP_CYCLES));
     repeat (3) @(posedge clk);
   endtask
 
@@ -62,14 +63,14 @@ module seq_cal_tb;
     calibrate(14.4e-6);
     calibrate(25.0e-6);
     calibrate(0.0);
-    calibrate(10.0e-6 - 60e-9);
-    calibrate(10.0e-6 - 90e-9);
+    calibrate(10.0e-6 + threshold + 15e-9);
+    calibrate(10.0e-6 + threshold - 15e-9);
 
     // a step that rails INT high, then one that must keep its bit
     calibrate(6.5e-6);
     calibrate(3.3e-6);
 
-    // a 320 kOhm calibration is mostly rejected steps, so it ends well before 448 cycles
+    // a 320 kOhm calibration is mostly rejected steps, so it ends well before 8 whole steps
     begin
       realtime began;
       sensor = 1.5625e-6;
@@ -78,7 +79,7 @@ module seq_cal_tb;
       repeat (4) @(posedge clk);
       start = 1'b0;
       wait (done);
-      check(($realtime - began) / 1000.0 < 300, "rejected steps end early");
+      check(($realtime - began) / 1000.0 < 4 * dut.STEP_CYCLES, "rejected steps end early");
     end
 
     $display("checks = %0d", checks);

@@ -3,7 +3,7 @@
 module seq_tb;
 
   // The reset empties C_int (0.2 us with it) within its two cycles, so the search follows the
-  // -74 nA rule at every step. seq_cal_tb covers a slow reset and what it leaves on C_int.
+  // threshold rule at every step. seq_cal_tb covers a slow reset and what it leaves on C_int.
   localparam real RESET_DECAY = 0.951229;
 
   logic clk = 1'b0, rst_n = 1'b1, pd = 1'b1, start = 1'b0, bit_in = 1'b0, len = 1'b0;
@@ -34,7 +34,7 @@ module seq_tb;
   function automatic logic [7:0] ideal_code(input real current);
     logic [7:0] code = 8'd0;
     for (int b = 7; b >= 0; b--)
-      if (current - (code | (8'd1 << b)) * LSB > THRESHOLD) code = code | (8'd1 << b);
+      if (current - (code | (8'd1 << b)) * LSB > threshold) code = code | (8'd1 << b);
     return code;
   endfunction
 
@@ -124,7 +124,7 @@ module seq_tb;
     if (how == 2'd2) begin
       check(count == count_before, "COUNT kept through a calibration alone");
       check(feedback_cycles == 0, "no comparator feedback in a calibration alone");
-      check(taken <= 8 * 56 + 8, $sformatf("calibration took %0d cycles", taken));
+      check(taken <= 8 * dut.STEP_CYCLES + 8, $sformatf("calibration took %0d cycles", taken));
     end else begin
       check(near(count, expected), $sformatf("count %0d after calibration at %0.3f uA, ideal %0.2f",
                                              count, current * 1e6, expected));
@@ -134,7 +134,7 @@ module seq_tb;
       check(feedback_cycles == length - 1,
             $sformatf("%0d cycles of comparator feedback in a %0d-cycle conversion",
                       feedback_cycles, length));
-      check(taken <= 8 * 56 + length + 8,
+      check(taken <= 8 * dut.STEP_CYCLES + length + 8,
             $sformatf("calibration and conversion took %0d cycles", taken));
     end
   endtask
@@ -219,12 +219,12 @@ module seq_tb;
     calibrate(2'd2, 1'b0, -0.5e-6);
     calibrate(2'd2, 1'b0, 3.3e-6);
     calibrate(2'd2, 1'b0, 7.77e-6);
-    calibrate(2'd2, 1'b0, 12.8e-6 - 62e-9);
-    calibrate(2'd2, 1'b0, 12.8e-6 - 86e-9);
-    calibrate(2'd2, 1'b0, 9.6e-6 - 62e-9);
-    calibrate(2'd2, 1'b0, 9.6e-6 - 86e-9);
-    calibrate(2'd2, 1'b0, 10.0e-6 - 62e-9);
-    calibrate(2'd2, 1'b0, 10.0e-6 - 86e-9);
+    calibrate(2'd2, 1'b0, 12.8e-6 + threshold + 12e-9);
+    calibrate(2'd2, 1'b0, 12.8e-6 + threshold - 12e-9);
+    calibrate(2'd2, 1'b0, 9.6e-6 + threshold + 12e-9);
+    calibrate(2'd2, 1'b0, 9.6e-6 + threshold - 12e-9);
+    calibrate(2'd2, 1'b0, 10.0e-6 + threshold + 12e-9);
+    calibrate(2'd2, 1'b0, 10.0e-6 + threshold - 12e-9);
     calibrate(2'd2, 1'b0, 19.05e-6);
     calibrate(2'd2, 1'b0, 25.5e-6);
     calibrate(2'd2, 1'b0, 30.0e-6);
