@@ -116,7 +116,7 @@ meas tran t_src1 when v(fb_src)=0.9 rise=last from=0 to=$&t_done1
 let fb_start1 = (floor(t_src1/1u) + 0.5)*1u
 echo "fb_start1 = $&fb_start1"
 
-* IDAC output and SNS_TOP against the feedback state, for colmox.posts
+* IDAC output and SNS_TOP against the feedback state, for colmox.channel
 let idac_out = 0
 foreach cell $cells
   let idac_out = idac_out + @m.xcore.xidac.{$cell}.xmout.msky130_fd_pr__nfet_01v8[id]

@@ -23,7 +23,7 @@ vlow low 0 0
 xbias vdda 0 ibias pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
 xint vdda 0 ibias vgp vcnf vcpf vref sns_bot int clk pd pdb low low low bit colmox_integrator
 
-* the model's agreement point: VDAC code 12, IDAC code 150, 10 kOhm
+* the channel bench's sensor (VDAC code 12, 10 kOhm) at IDAC code 150
 vc4 vcode4 0 0
 vc3 vcode3 0 {vdd}
 vc2 vcode2 0 {vdd}

@@ -4,6 +4,7 @@ import json
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -30,10 +31,12 @@ set ngbehavior=hsa
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
-# the agreement point, as in the agree bench's transistor deck
-AGREE_RBASE = 10e3
-AGREE_VCODE = 12
-AGREE_ICODE = 150
+# The follow run converts the channel bench's sensor (benches/channel.sp) at IDAC code 150, near
+# the transistors' calibrated code (146 at tt). The code only sets the decision pattern that loads
+# SNS_TOP and the IDAC, so the run keeps it rather than waiting for each run's own.
+CHANNEL_RBASE = 10e3
+CHANNEL_VCODE = 12
+FOLLOW_ICODE = 150
 FOLLOW_CYCLES = 80
 FOLLOW_SETTLE = 20
 
@@ -157,13 +160,15 @@ def noise_density(path: Path):
     return column["frequency"], column["inoise_spectrum"]
 
 
-def parameters(folder: Path, header: Path, netlist: Path, corner: str) -> dict:
-    """Run every block deck at one corner and gather the model's parameter file."""
+def parameters(folder: Path, header: Path, netlist: Path, corner: str, jobs: int = None) -> dict:
+    """Run every block deck at one corner, at most jobs at a time, and gather the model's
+    parameter file."""
     decks = {"fbdac": "fbdac.sp", "ac": "params_ac.sp", "cmp": "params_cmp.sp",
              "dc": "params_dc.sp", "noise": "noise.sp"}
-    running = {name: start(BENCHES / deck, folder / name, header, netlist)
-               for name, deck in decks.items()}
-    found = {name: finish(process, folder / name) for name, process in running.items()}
+    with ThreadPoolExecutor(max_workers=jobs or len(decks)) as pool:
+        running = {name: pool.submit(run, BENCHES / deck, folder / name, header, netlist)
+                   for name, deck in decks.items()}
+        found = {name: future.result() for name, future in running.items()}
 
     source_ua, sink_ua, leakage_na = need(found["fbdac"], "source_ua", "sink_ua", "leakage_na")
     gain, gm, c_int = need(found["ac"], "ota_gain", "ota_gm_s", "c_int_f")
@@ -176,9 +181,9 @@ def parameters(folder: Path, header: Path, netlist: Path, corner: str) -> dict:
     except NoiseError as error:
         raise BlockError(str(error)) from None
 
-    # the follow run drives SNS_BOT with the agreement point's own pattern
+    # the follow run drives SNS_BOT with the pattern of its own input current
     segments = {"idac_thermometer_a": thermometer, "idac_binary_a": binary}
-    current = (vdac[AGREE_VCODE] - VREF) / AGREE_RBASE - idac_at(segments, AGREE_ICODE)
+    current = (vdac[CHANNEL_VCODE] - VREF) / CHANNEL_RBASE - idac_at(segments, FOLLOW_ICODE)
     states = decision_pattern(current, FOLLOW_CYCLES)
     run(BENCHES / "params_follow.sp", folder / "follow", header, netlist,
         {"follow_pattern.spice": follow_source(states, gm)})
@@ -220,19 +225,35 @@ def write_parameters(path: Path, values: dict) -> None:
     path.write_text(json.dumps(values, indent=1) + "\n")
 
 
+def parameter_figures(values: dict) -> dict:
+    """The scalar parameters in the units that the report reads."""
+    return {
+        "source_ua": values["source_a"] * 1e6,
+        "sink_ua": values["sink_a"] * 1e6,
+        "ota_gain_db": 20 * np.log10(values["ota_gain"]),
+        "ota_gm_us": values["ota_gm_s"] * 1e6,
+        "c_int_pf": values["c_int_f"] * 1e12,
+        "leakage_na": values["leakage_a"] * 1e9,
+        "comparator_offset_mv": values["comparator_offset_v"] * 1e3,
+        "top_follow_uv": values["sns_top_follow_v"] * 1e6,
+        "idac_follow_na": values["idac_follow_a"] * 1e9,
+        f"idac_code{FOLLOW_ICODE}_ua": idac_at(values, FOLLOW_ICODE) * 1e6,
+        f"vdac{CHANNEL_VCODE}_v": values["vdac_v"][CHANNEL_VCODE],
+    }
+
+
 def print_parameters(values: dict) -> None:
-    """The scalar parameters as figures, in the units that the report reads."""
-    print(f"source_ua = {values['source_a'] * 1e6:.6g}")
-    print(f"sink_ua = {values['sink_a'] * 1e6:.6g}")
-    print(f"ota_gain_db = {20 * np.log10(values['ota_gain']):.6g}")
-    print(f"ota_gm_us = {values['ota_gm_s'] * 1e6:.6g}")
-    print(f"c_int_pf = {values['c_int_f'] * 1e12:.6g}")
-    print(f"leakage_na = {values['leakage_a'] * 1e9:.6g}")
-    print(f"comparator_offset_mv = {values['comparator_offset_v'] * 1e3:.6g}")
-    print(f"top_follow_uv = {values['sns_top_follow_v'] * 1e6:.6g}")
-    print(f"idac_follow_na = {values['idac_follow_a'] * 1e9:.6g}")
-    print(f"idac_code150_ua = {idac_at(values, AGREE_ICODE) * 1e6:.6g}")
-    print(f"vdac12_v = {values['vdac_v'][AGREE_VCODE]:.6g}")
+    for name, value in parameter_figures(values).items():
+        print(f"{name} = {value:.6g}")
+
+
+def parameter_file(folder: Path, header: Path, netlist: Path, corner: str) -> Path:
+    """Run the block simulations, write the model's parameter file and print its figures."""
+    values = parameters(folder, header, netlist, corner)
+    path = folder / "params.json"
+    write_parameters(path, values)
+    print_parameters(values)
+    return path
 
 
 def idac_at(values: dict, code: int) -> float:

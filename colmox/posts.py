@@ -10,9 +10,7 @@ import numpy as np
 
 from colmox import bitstream
 
-FULL_SCALE = 4e-6
 CLOCK_PERIOD = 1e-6
-IDAC_LSB = 100e-9
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
@@ -89,57 +87,6 @@ def feedback_states(time, snk_out, start: float, cycles: int) -> str:
         raise PostError("the waveforms do not cover every period of the conversion")
     return bitstream.sample(time, snk_out, start + CLOCK_PERIOD / 4, CLOCK_PERIOD, cycles,
                             threshold=0.5)
-
-
-def channel_figures(run: Path, cycles: int = 256) -> dict:
-    """Count difference against the sensor's conductance step, the first conversion's IDAC
-    wander and decision-following parts, and the run's cost."""
-    found = figures(run / "run.log")
-    count1, count2, vsensor, rbase, gas, cal, sim_cycles, cpu, start = need(
-        found, "count1", "count2", "vsensor1", "rbase_ohm", "gas", "cal_code", "sim_cycles", "cpu_s",
-        "fb_start1")
-    int_values = need(found, "int_min1", "int_min2", "int_max1", "int_max2")
-    if rbase <= 0 or sim_cycles <= 0:
-        raise PostError("rbase_ohm and sim_cycles must be positive")
-
-    # The user reads the change against the sensor voltage of the first conversion.
-    ideal = cycles * vsensor * gas / rbase / FULL_SCALE
-    current1 = cal * IDAC_LSB + FULL_SCALE * count1 / cycles - FULL_SCALE / 2
-    current2 = cal * IDAC_LSB + FULL_SCALE * count2 / cycles - FULL_SCALE / 2
-    if current2 <= 0:
-        raise PostError("the second conversion reads no sensor current")
-    result = {
-        "ideal_counts": ideal,
-        "error_counts": abs(count2 - count1 - ideal),
-        "dr_pct": 100 * (current1 / current2 - 1),
-        "int_min": min(int_values[:2]),
-        "int_max": max(int_values[2:]),
-        "cpu_s_per_cycle": cpu / sim_cycles,
-    }
-    result.update(feedback_pattern_figures(run / "channel.data", start, cycles))
-    return result
-
-
-def feedback_pattern_figures(path: Path, start: float, cycles: int) -> dict:
-    """What the feedback pattern leaves on the IDAC current and SNS_TOP over one conversion.
-
-    The wander is the largest distance of an IDAC cycle mean from the conversion's mean. A
-    follow figure is the mean over the periods in which the feedback sinks less the mean over
-    those in which it sources, so a positive one rises with a sinking decision.
-    """
-    time, columns = bitstream.read_wrdata(path, ["snk_out", "top", "idac"])
-    check_fall_aligned(time, columns["snk_out"], "the sink's steering line")
-    sinking = np.array([level == "1" for level in feedback_states(time, columns["snk_out"], start,
-                                                                  cycles)])
-    if sinking.all() or not sinking.any():
-        raise PostError("the conversion never changed state, so the states can't be compared")
-    idac = cycle_means(time, columns["idac"], start, cycles)
-    top = cycle_means(time, columns["top"], start, cycles)
-    return {
-        "idac_wander_na": 1e9 * float(np.max(np.abs(idac - idac.mean()))),
-        "idac_follow_na": 1e9 * float(idac[sinking].mean() - idac[~sinking].mean()),
-        "top_follow_uv": 1e6 * float(top[sinking].mean() - top[~sinking].mean()),
-    }
 
 
 def idac_sweep(run: Path, codes: int = 256):
@@ -278,7 +225,7 @@ def crossing(time, values, level, rising: bool, after: float = -np.inf) -> float
     raise PostError("a waveform never makes the crossing that was looked for")
 
 
-POSTS = {"count": count_figures, "channel": channel_figures, "idac": idac_figures, "wake": wake_figures}
+POSTS = {"count": count_figures, "idac": idac_figures, "wake": wake_figures}
 
 
 def run_folder(given) -> Path:

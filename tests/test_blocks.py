@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -6,25 +7,9 @@ import numpy as np
 import pytest
 
 from colmox import blocks
-from colmox.agree import count_difference
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-
-
-# Count difference
-
-def test_count_difference_picks_the_larger_in_both_orders():
-    assert count_difference((92, 194), (91, 191)) == 3
-    assert count_difference((92, 194), (95, 193)) == 3
-    assert count_difference((90, 190), (90, 190)) == 0
-
-
-def test_count_difference_needs_both_conversions():
-    with pytest.raises(ValueError):
-        count_difference((92,), (92, 194))
-    with pytest.raises(ValueError):
-        count_difference((), ())
 
 
 # Decks and their runs
@@ -77,8 +62,8 @@ def test_environment_needs_signoff(monkeypatch):
         blocks.environment()
 
 
-def test_command_fails_outside_signoff():
-    run = subprocess.run([sys.executable, "-m", "colmox.agree", "agree"], cwd=ROOT,
+def test_model_command_fails_outside_signoff():
+    run = subprocess.run([sys.executable, "-m", "colmox.sweep"], cwd=ROOT,
                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert run.returncode == 1
     assert "not set" in run.stderr
@@ -144,3 +129,20 @@ def test_idac_at_adds_segments_and_bits():
     assert blocks.idac_at(values, 150) == pytest.approx(expected)
     assert blocks.idac_at(values, 1) == pytest.approx(0.1e-6)
     assert blocks.idac_at(values, 16) == pytest.approx(1.6e-6)
+
+
+def test_parameter_figures_in_the_report_units():
+    values = json.loads((CASES / "model_ideal.json").read_text())
+    values.update(ota_gain=1e4, comparator_offset_v=-1.5e-3, sns_top_follow_v=-8.5e-4,
+                  idac_follow_a=-1.4e-9)
+    found = blocks.parameter_figures(values)
+    assert list(found) == ["source_ua", "sink_ua", "ota_gain_db", "ota_gm_us", "c_int_pf",
+                           "leakage_na", "comparator_offset_mv", "top_follow_uv", "idac_follow_na",
+                           "idac_code150_ua", "vdac12_v"]
+    assert found["ota_gain_db"] == pytest.approx(80)
+    assert found["c_int_pf"] == pytest.approx(20)
+    assert found["comparator_offset_mv"] == pytest.approx(-1.5)
+    assert found["top_follow_uv"] == pytest.approx(-850)
+    assert found["idac_follow_na"] == pytest.approx(-1.4)
+    assert found["idac_code150_ua"] == pytest.approx(15.0)
+    assert found["vdac12_v"] == pytest.approx(values["vdac_v"][12])
