@@ -70,7 +70,8 @@ PLOT_LABEL ?= CI run of $(shell git rev-parse --short HEAD)
 datasheet-plots:
 	python3 doc/plots.py --runs build/signoff --out doc/plots --label "$(PLOT_LABEL)"
 
-# The whole channel at the typical corner: calibrated code, both counts, resistance change
+# The whole channel at the typical corner: calibrated code, both counts, resistance change, and
+# the model's counts beside them
 run: setup all
 	signoff sim signoff/colmox.toml channel --corner tt
 

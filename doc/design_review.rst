@@ -187,13 +187,13 @@ Review of the first cut
      - An agree bench with a bench current source and the IDAC off would not see the errors that
        follow the decision.
      - serious
-     - The agree bench converts on the whole signal path (10 kOhm at VDAC code 12, IDAC code
-       150, a -10 % step) on transistors and in the model. The model takes the parts of SNS_TOP
-       and of the IDAC current that follow the decision from a block simulation; measured, they
-       move with the integrator's current and cancel over a conversion, and a model that took
-       them as level errors missed by 13 counts (the note on the model's decision-following
-       parts).
-     - ``agree`` bench, row ``model_agreement`` at every corner.
+     - The model is held to the channel bench's own run on the whole signal path: it converts
+       at the transistors' calibrated code with the same sensor (10 kOhm at VDAC code 12) and
+       the same -10 % step. The model takes the parts of SNS_TOP and of the IDAC current that
+       follow the decision from a block simulation; measured, they move with the integrator's
+       current and cancel over a conversion, and a model that took them as level errors missed
+       by 13 counts (the note on the model's decision-following parts).
+     - ``channel`` bench prints ``count_diff``, row ``model_agreement`` at every corner.
    * - 18
      - The rejected code-32 step at 320 kOhm rails INT, the virtual ground is lost, and the sensor's
        20 pF is charged through SNS_BOT.

@@ -36,7 +36,7 @@ VIEWS = {
     "fbdac_sink_tt": "schematic, array extracted",
     "fbdac_sink": "schematic, array extracted",
     "noise": "schematic, array extracted, .noise estimate",
-    "model_agreement": "model against transistors (schematic, array extracted)",
+    "model_agreement": "model against the channel bench's transistors (schematic, array extracted)",
     "model_resistance_error": "model, block parameters at the corner",
     "seq_bench": "RTL in Icarus",
     "seq_checks": "RTL in Icarus",

@@ -41,7 +41,7 @@ model on parameters from block simulations at the same corner in the same run. T
 | residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.6 / 58.8 / 24.5 nA | 32.2 / 21.8 / 28.8 nA | transistors |
 | 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 192 | transistors |
 | whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 1.20 | transistors |
-| model against transistors, 256-cycle counts at 10 kOhm, IDAC code 150, before and after a -10 % step | at most 2 counts apart | 0 (104, 208) | 1 (106 and 210 against 107 and 211) | 0 (106, 209) | model and transistors |
+| model against transistors, 256-cycle counts at 10 kOhm before and after a -10 % step (in this run the agree bench's own transistor run, at IDAC code 150) | at most 2 counts apart | 0 (104, 208) | 1 (106 and 210 against 107 and 211) | 0 (106, 209) | model and transistors |
 | IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.42 / 0.64 LSB | | | array extracted |
 | array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | extracted array, DRC clean and LVS match |
 | integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | schematic |
@@ -62,15 +62,18 @@ opening 17.5 us after PD falls (against 18 us), and a START during the wake-up h
 
 In the channel bench at tt the calibration chose code 146 after 276 cycles, the two conversions
 counted 129 and 233, INT stayed between 0.78 and 1.01 V, and the measured resistance change was
--10.01 % for a -10 % step. In the model at tt a count of a 4096-cycle conversion is 0.976 nA, the
-noise drawn from the .noise density gives 0.53 nA rms over a conversion at 100 kOhm, and the
-dynamic range over that and the quantisation is 70.4 dB. The parts of SNS_TOP and of the IDAC
-current that follow the decision move with the integrator's current and cancel over a conversion
-(`doc/notes/model-follow-parts.md`). The largest noise contributors at tt are the VDAC buffer's
-input pair (0.145 nA each) and single fingers of the IDAC array (0.131 nA each, which the
-extraction names by number only). The wake-up reads 19.999 us because the first decision after
-the reset opens comes at 19.999 us and every current is settled by then; the margin is the
-hold's, as the plan says.
+-10.01 % for a -10 % step. The channel bench also holds the model to its own run. At tt, in
+`signoff sim` of the channel bench on commit 09f6bae (not a CI run), the transistors again chose
+code 146 and counted 129 and 233, and the model counted 130 and 233 at that code, one count apart;
+the model's own calibration chose 146 as well. In the model at tt a count of a 4096-cycle conversion
+is 0.976 nA, the noise drawn from the .noise density gives 0.53 nA rms over a conversion at 100
+kOhm, and the dynamic range over that and the quantisation is 70.4 dB. The parts of SNS_TOP and of
+the IDAC current that follow the decision move with the integrator's current and cancel over a
+conversion (`doc/notes/model-follow-parts.md`). The largest noise contributors at tt are the VDAC
+buffer's input pair (0.145 nA each) and single fingers of the IDAC array (0.131 nA each, which the
+extraction names by number only). The wake-up reads 19.999 us because the first decision after the
+reset opens comes at 19.999 us and every current is settled by then; the margin is the hold's, as
+the plan says.
 
 ## Getting started
 
@@ -78,7 +81,7 @@ Two commands, from a fresh clone on a machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make run` | installs the Python packages, builds the netlists and the sequencer's d_cosim library, and runs the channel bench at tt: the calibrated code, both counts and the measured resistance change |
+| `make run` | installs the Python packages, builds the netlists and the sequencer's d_cosim library, and runs the channel bench at tt: the calibrated code, both counts and the measured resistance change, with the model's code and counts beside them |
 | `make test` | the same set-up (the array drawn by Magic included), the unit tests, then `signoff run` on the drawn array's configuration and on the macro's: every bench at every corner. CI runs this through `.ci/run` |
 
 After `make test`, `make datasheet-plots` draws the datasheet's curves from `build/signoff`,
@@ -161,7 +164,7 @@ feedback switches half a cycle after the strobe whatever the comparator's resolu
 | `rtl/` | the sequencer and its d_cosim view |
 | `benches/` | ngspice decks, the shared harness (supplies, reference, IBIAS, clock, sequencer, sensor model) and `clock.py`, which writes the clock source that the harness includes |
 | `layout/` | the Magic script that draws the IDAC unit array, and the script that plots it |
-| `colmox/` | the count routine (`bitstream.py`), the benches' post scripts (`posts.py`, `array.py`, `noise.py`), the block simulations that give the model its parameters and the agree and model benches (`blocks.py`, `agree.py`), the flow's report reader (`flow.py`) and the runs kept outside CI (`records.py`) |
+| `colmox/` | the count routine (`bitstream.py`), the benches' post scripts (`posts.py`, `array.py`, `noise.py`), the channel bench with its post and the model beside the transistors (`channel.py`), the block simulations that give the model its parameters (`blocks.py`), the model bench (`sweep.py`), the flow's report reader (`flow.py`) and the runs kept outside CI (`records.py`) |
 | `model/` | the Python model of the channel's errors and noise, and its `agree` and `sweep` commands |
 | `flow/` | the OpenROAD flow of the sequencer on sky130hd: its configuration, constraints, final timing script and `run.sh` |
 | `tests/` | unit tests, the sequencer's Icarus benches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -219,6 +222,14 @@ transistor run, about 560 cycles at each corner, took 29 CPU-minutes, and the bl
 that give the model its parameters 17 CPU-minutes over both model benches and the three corners
 (half of it the DC sweep of the IDAC segments and the VDAC levels); the OpenROAD flow takes about
 3 CPU-minutes, and the sequencer's benches seconds.
+
+The agree bench's own transistor run has since gone. The channel bench runs the model's block
+simulations beside its transistor run, two at a time, and holds the model to that run. The block
+simulations still run in two benches, so CI should save about the 29 CPU-minutes of that transistor
+run; no CI run has measured it yet. In `signoff sim` of the channel bench at tt on commit 09f6bae,
+on a machine that other simulations kept fully loaded, the bench took 35.1 minutes of wall time and
+38.6 CPU-minutes. The transistors took 34.9 of them (2.53 CPU-s a cycle, against 0.91 in the quiet
+CI run of 3a7f88b), and the block simulations and the model the rest.
 
 The run of 7b0be01 took 292 CPU-minutes and 64 minutes, with the channel at 2.42 to 2.67 CPU-s a
 cycle. The benches' clock now lists every edge, with corners inside each, because ngspice's PULSE

@@ -34,4 +34,7 @@ The model writes each part as its DC value plus k I_c, with k the measured follo
 scale INT's swing, but leave the count alone. In the CI run of 3a7f88b the model then counts
 104/208, 106/210 and 106/209 at tt, ss_cold and ff_hot against the transistors' 104/208, 107/211
 and 106/209. A part that followed the decision itself, such as charge from the steering edges,
-would still show in the agree bench as a count difference.
+would still show as a count difference. The agree bench has since gone, and the channel bench
+holds the model to its own run (its count_diff, row model_agreement); at tt the model counted 130
+and 233 there against the transistors' 129 and 233 at code 146 (`signoff sim` of the channel bench
+on commit 09f6bae).
