@@ -90,7 +90,8 @@ Review of the plan
        weighted 1.7 times at 10 kOhm pushed the residual to 109 to 126 nA.
      - moderate
      - 54 integration cycles with the first 2 forcing the source (threshold near -74 nA), and an
-       offset budget of 15 mV (3 sigma).
+       offset budget of 15 mV (3 sigma). The steps are now 40 cycles with the first forced
+       (threshold near -50.6 nA), which centres the window (case 23).
      - Row ``residual``. ``make mismatch`` runs the calibration over 20 mismatch samples at 10 k
        and 320 kOhm, outside CI (the mismatch record).
    * - S1
@@ -209,3 +210,97 @@ Review of the first cut
      - The finger was sized from one unit's measured mismatch (see the IDAC array document).
      - Rows ``idac_dnl`` and ``idac_inl`` on the extracted array, ``array_dnl`` and ``array_inl``
        in the array's own configuration.
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was reviewed again from a CI run on a clean clone, the feedback DAC bench
+over 20 mismatch samples and the wake bench read as waveforms (cases 20 to 23), and the revised
+plan by one more reviewer who had no part in it (cases 24 to 29). Most fixes belong to later
+work, and the last column says so where nothing covers the case yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 20
+     - Over 20 mismatch samples at tt the feedback source spreads 2.1 % sigma (1.901 to 2.071 uA)
+       and the sink 0.74 %, so the 256-cycle count of 1.000 uA reads 189 to 195 and a -10 % step
+       at 10 kOhm carries 1.1 % sigma of gain error.
+     - serious
+     - The source's PMOS stage in strong inversion, matched by overdrive rather than area; rows
+       of the project's own over 20 samples, every sample within 2 %.
+     - Not built yet. The mismatch record holds the count over 20 samples; the fbdac bench's
+       rows are nominal only.
+   * - 21
+     - Wake-up reads 19.999 us against 20 at every corner, set by the sequencer: the IDAC gets its
+       code only when the hold ends, SNS_BOT sits 60 mV above VREF through the hold, and SNS_TOP
+       dips to 0.68 V as the buffer starts.
+     - serious
+     - The first code reaches the IDAC when START is taken; SNS_TOP stays within 20 mV below its
+       level; the hold shrinks to the slowest settling at ss_cold.
+     - Not built yet. Row ``wakeup`` holds today with no margin.
+   * - 22
+     - At ff, 85 C and 1.62 V SNS_TOP's cycle mean follows the last three decisions, and the wake
+       post, which compares by the last two, reads 168 us with every current settled by 18 us.
+     - moderate
+     - The settled value fitted on the last four decisions by least squares, tolerances unchanged.
+     - Not built yet. The crossings record and ``signoff/pending`` hold the miss.
+   * - 23
+     - CI cost before the later work: 166 CPU-minutes and 29.6 minutes on 8 cores, most of it in
+       the calib, channel and agree benches.
+     - serious
+     - The model's agreement is taken on the channel bench's own transistor run, so the agree
+       bench's second channel run is gone. Search steps of 40 integration cycles with one forced
+       (threshold near -50.6 nA) and three reset cycles, chosen from the calib bench at every
+       corner and over 20 mismatch samples (the note on the calibration step's length). The
+       macro's benches simulate the array's extraction less its 104 dummy fingers (the note on
+       the array's dummy fingers). The shorter wake tail waits for case 22.
+     - ``.ci/run`` prints its CPU time and the channel bench its ``cpu_s_per_cycle``; the README
+       quotes both with their run. The budget still stands in ``signoff/pending``.
+   * - 24
+     - Two sequencers in one deck share the d_cosim shim's table of previous outputs, so B's reset
+       would stay closed through A's conversion.
+     - serious
+     - One SystemVerilog top with both sequencers in one d_cosim instance.
+     - Not built yet (the second channel).
+   * - 25
+     - The second channel's shared PMOS mirror feeds each channel's clamped gate line in
+       power-down, about 3 uA at ff_hot with both down.
+     - serious
+     - A series switch per leg opened by its own PD, drain parked; the shared diode off only when
+       both are down.
+     - Not built yet (the second channel).
+   * - 26
+     - The cost levers save about 65 CPU-minutes while the later additions cost 100 to 150.
+     - serious
+     - Exact removal of the array's dummy fingers; every addition names its CPU-minutes first;
+       modes of the project's own run at tt and their worst corner; drawn blocks may merge
+       fingers with m where no row judges their mismatch.
+     - The dummy fingers are out (case 23). The rest applies to work not built yet.
+   * - 27
+     - A 0.5 % sigma target for the feedback DAC failed its own limit on half of the fixed-seed
+       sets, and meeting it by area would grow the gate lines past what a 1 uA copy charges in
+       the wake-up.
+     - serious
+     - The limit is 2 %, the reference is not grown, and the PMOS stage is matched by overdrive;
+       a larger line gets a start path before the hold is chosen.
+     - Not built yet (as case 20).
+   * - 28
+     - In a low current range the leakage into SNS_BOT (72 pA at ff_hot) does not scale down and
+       becomes a 1.4 % gain error at 100 MOhm.
+     - serious
+     - At most 20 pA at ff_hot, the high-range DACs off the node through switches held at VREF,
+       leakage as a row, and the baseline read as a conductance from two VDAC codes.
+     - Not built yet (the low range).
+   * - 29
+     - The VDAC buffer cannot start within 2 us, because its bias copies VGN, which conducts only
+       4 to 7 us after PD falls.
+     - moderate
+     - SNS_TOP must stay within 20 mV below its level on the way up instead.
+     - Not built yet (as case 21).

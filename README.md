@@ -113,18 +113,20 @@ array's plot uses KLayout's Python module through `$PYTHON_EXE`.
 After PD falls, the sequencer raises BOOST for 4 cycles, which speeds the IDAC gate line's slew,
 and holds the integrator in reset for 13 cycles after PD is synchronised. A START edge that comes
 in power-down or during this hold is kept: it clears DONE at once and its measurement begins
-when the hold ends, skipping its own first reset cycle. So the reset opens at most 18 us after PD
+when the hold ends, with one reset cycle of its own. So the reset opens at most 18 us after PD
 falls, whatever the phase of PD against CLK.
 
-A calibration is a binary search, MSB first. Each step resets the integrator for 2 cycles,
-then integrates for 54 cycles, the first 2 of them with the feedback DAC forced to source 2 uA.
-The bit is kept when the comparator still sees INT below VREF, that is while the input current is
-above about -75 nA. INT only rises further under a constant input, so a step whose comparator sees
-INT above VREF at any strobe after its forced cycles has rejected its bit and ends there. A
-rejected step that is microamps off therefore lasts a few cycles and INT stays off the rail, while
-one just below the threshold runs nearly its full length. A calibration takes at most 450 cycles,
-and 276 in the 10 kOhm channel bench at tt (transistors, schematic with the array extracted, CI
-run of 7b0be01).
+A calibration is a binary search, MSB first. Each step resets the integrator for 3 cycles,
+then integrates for 40 cycles, the first of them with the feedback DAC forced to source 2 uA.
+The bit is kept when the comparator still sees INT below VREF at the step's last strobe, 39.5
+cycles after the reset opens, that is while the input current is above about -50.6 nA. INT only
+rises further under a constant input, so a step whose comparator sees INT above VREF at any strobe
+after its forced cycle has rejected its bit and ends there. A rejected step that is microamps off
+therefore lasts a few cycles and INT stays off the rail, while one just below the threshold runs
+nearly its full length. A calibration takes at most 344 cycles. The threshold sits half an LSB
+below zero, so a residual of at most 50 nA either way is left by ideal 100 nA steps, and the
+window has room on both sides for a 1.5 LSB step and the comparator's offset, which a 40-cycle
+step weights by 20 pF over 40 us (`doc/notes/calibration-step-length.md`).
 
 A conversion resets the integrator for 2 cycles and then runs N = 256 or 4096 feedback cycles.
 The first feedback cycle is a forced source, counted as a zero, so that the feedback covers

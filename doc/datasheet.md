@@ -53,11 +53,11 @@ power-down or during this hold is kept, clears DONE at once, and its measurement
 hold ends, so the reset opens at most 18 us after PD falls.
 
 In mode 0 a measurement calibrates and then converts. The calibration is a binary search, MSB
-first. Each step resets the integrator for 2 cycles and integrates for 54, the first 2 of them
+first. Each step resets the integrator for 3 cycles and integrates for 40, the first of them
 with the feedback DAC forced to source 2 uA, and keeps its bit while the comparator still sees INT
-below VREF, that is while the input current is above about -74 nA. A step that sees INT above
-VREF after its forced cycles ends at once. The calibrated code appears on CAL and drives the IDAC
-for the conversion. A calibration takes at most 448 cycles.
+below VREF, that is while the input current is above about -50.6 nA. A step that sees INT above
+VREF after its forced cycle ends at once. The calibrated code appears on CAL and drives the IDAC
+for the conversion. A calibration takes at most 344 cycles.
 
 A conversion resets the integrator for 2 cycles and runs N = 256 or 4096 feedback cycles. The
 first is a forced source, counted as a zero, and the rest follow the comparator, which strobes on
@@ -93,7 +93,7 @@ every figure in this datasheet.
 | dynamic range, 2 uA over noise and quantisation at N = 4096 | 70.4 dB | model, estimate from .noise |
 | largest resistance error, 10 k to 320 kOhm, 0.1 to 10 % change | 0.16 % at tt, 0.22 % at ss_cold | model, noise drawn |
 | baseline currents that the IDAC cancels | 0 to 25.5 uA in 100 nA steps; the VDAC code keeps it at or below 15 uA | design |
-| calibration time | at most 448 cycles | RTL |
+| calibration time | at most 344 cycles | RTL |
 | conversion time | N + 2 cycles, after the 13-cycle hold on a wake-up | RTL |
 | VDDA current while converting, less sensor and IDAC | 35.3 uA | schematic, array extracted |
 | VDDA current in power-down, CLK running | 0.006 uA at ff_hot | schematic, array extracted |
