@@ -15,7 +15,7 @@ less its dummy fingers (`signoff sim signoff/colmox.toml calib`, 50 ns maximum s
 | 56 cycles, 2 reset, 2 of 54 forced (before; CI run of 3a7f88b, all 369 fingers) | -74.8 nA | 15.6 / 22.2 / 29.1 nA | 23.6 / 58.8 / 24.5 nA | 32.2 / 21.8 / 28.8 nA |
 | 29 cycles, 2 reset, 1 of 27 forced | -75.5 nA | 48.8 / 72.7 / 29.1 nA | 23.6 / 58.8 / 24.5 nA | 32.2 / 71.8 / 28.8 nA |
 | 42 cycles, 2 reset, 1 of 40 forced | -50.6 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 37.3 / 24.5 nA | 26.3 / 21.8 / 28.8 nA |
-| 43 cycles, 3 reset, 1 of 40 forced (kept) | -50.6 nA | 15.6 / 22.2 / 29.1 nA | see below | see below |
+| 43 cycles, 3 reset, 1 of 40 forced (kept; commit b93dd80) | -50.6 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 37.3 / 24.5 nA | 26.4 / 21.8 / 28.8 nA |
 
 The residual is the magnitude of what is left at the virtual ground after the search. The 29-cycle
 step halves the search but keeps the -75 nA threshold with twice the weight on every charge error:
@@ -38,5 +38,7 @@ longer step.
 **Fix.** A third reset cycle in each search step (43 cycles in all), which leaves 5 % of a 1 us
 reset's residue. The step after the wake-up hold keeps one reset cycle of its own and takes its
 first trial code as it begins, so the reset still opens at most 18 us after PD falls. The Icarus
-benches pass with it (seq_tb 376 checks, seq_cal_tb 37, seq_wake_tb 14, no failure). A search
-now takes at most 344 cycles.
+benches pass with it (seq_tb 376 checks, seq_cal_tb 37, seq_wake_tb 14, no failure), and the
+calib bench took the same codes as with the 42-cycle step at every corner and baseline (table
+above), with DONE at 222 to 235 us for 10 k and 100 kOhm and 138 us for 320 kOhm. A search now
+takes at most 344 cycles.
