@@ -26,7 +26,7 @@ vvc2 vcode2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vvc1 vcode1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vvc0 vcode0 0 {vdd*(code-2*floor(code/2))}
 
-.tran 50n {tstop} 0 50n
+.tran 50n {tstop} 0 {tmax}
 .control
 save v(done) v(rst_int) v(sns_bot) v(vref) i(vsense)
 + v(idac0) v(idac1) v(idac2) v(idac3) v(idac4) v(idac5) v(idac6) v(idac7)

@@ -48,7 +48,7 @@ aicode2 d_idac2 d_icode2 hold
 aicode1 d_idac1 d_icode1 hold
 aicode0 d_idac0 d_icode0 hold
 
-.tran 50n {tstop} 0 50n
+.tran 50n {tstop} 0 {tmax}
 .meas tran rbase_ohm param='rbase'
 .meas tran gas param='gas_share'
 .control

@@ -28,7 +28,7 @@ iin vbench sns_bot 1u
 rin sns_bot 0 100g
 cin sns_bot 0 1p
 
-.tran 50n 290u 0 50n
+.tran 50n 290u 0 {tmax}
 .control
 save v(done) v(fb_src) v(xcore.xint.snk_out) v(xcore.xint.xfb.xp) v(xcore.xint.xfb.xn)
 + @m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xint.xfb.xmsnk.msky130_fd_pr__nfet_01v8[id]

@@ -37,7 +37,8 @@ vfben fb_en 0 pwl(0 {vdd} 12u {vdd} 12.01u 0)
 vq q 0 pwl(0 {vdd} 6u {vdd} 6.01u 0)
 vphi2 phi2 0 pwl(0 0 4.5u 0 4.51u {vdd} 5u {vdd} 5.01u 0 8.5u 0 8.51u {vdd} 9u {vdd} 9.01u 0)
 
-.tran 20n 16u 0 20n
+.param tmax=20n
+.tran 20n 16u 0 {tmax}
 .control
 run
 * current into the held node, averaged over the last 2 us of each state

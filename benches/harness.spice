@@ -1,6 +1,9 @@
 * Channel harness: supplies, reference, bias current, clock, sequencer and core
 .param vbench=1.8 tclk=1u
 
+* transient's largest step
+.param tmax=50n
+
 * supplies through their bond-wire resistance
 vdda vdda_pad 0 {vdd}
 rdda vdda_pad vdda 0.5

@@ -24,7 +24,7 @@ vvc2 vcode2 0 {vdd}
 vvc1 vcode1 0 0
 vvc0 vcode0 0 0
 
-.tran 50n {tstop} 0 50n
+.tran 50n {tstop} 0 {tmax}
 .control
 save i(vdda)
 run

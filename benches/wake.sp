@@ -27,7 +27,7 @@ vvc2 vcode2 0 {vdd}
 vvc1 vcode1 0 0
 vvc0 vcode0 0 0
 
-.tran 50n {tstop} 0 50n
+.tran 50n {tstop} 0 {tmax}
 .control
 set cells = ( xseg0 xseg1 xseg2 xseg3 xseg4 xseg5 xseg6 xseg7 xseg8 xseg9 xseg10 xseg11 xseg12 xseg13 xseg14 xbin3 xbin2 xbin1 xbin0 )
 foreach cell $cells
