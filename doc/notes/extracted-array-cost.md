@@ -12,5 +12,8 @@ array. The plan's whole CI budget is 75 CPU-minutes.
 schematic has 23 devices, one a segment. The dummies carry no current but are evaluated at every
 iteration like the rest.
 
-**Fix.** None yet. The array's layout and rows do not depend on it, and the cost stands against
-the CI budget with these figures.
+**Fix.** In part. The macro's benches simulate the extraction less its 104 dummy fingers, which
+carry nothing, and every nominal figure stays the same. That saves 10 % on the channel bench, 4 %
+on count, 14 % on the nominal IDAC sweep and 20 % on its 20 samples, in loaded runs at tt on
+commits 0a61e90 and 0469516 (see the note "Dummy fingers left out of the simulated IDAC array").
+The 265 active fingers remain, so most of the cost stands against the CI budget.
