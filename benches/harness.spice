@@ -1,8 +1,9 @@
 * Channel harness: supplies, reference, bias current, clock, sequencer and core
 .param vbench=1.8 tclk=1u
 
-* transient's largest step
-.param tmax=50n
+* transient's largest step: at 200 ns every bench at tt kept its codes, counts and decisions, with
+* residuals within 0.01 nA of 50 ns, for 6 % fewer iterations (note "Whole-channel transient cost")
+.param tmax=200n
 
 * supplies through their bond-wire resistance
 vdda vdda_pad 0 {vdd}

@@ -128,3 +128,37 @@ at trtol = 1.
 breakpoints the PULSE source missed (`clock-edge-breakpoints.md`). With the clock listed edge by
 edge, the transients run at `xtrtol=7` again; at tt the count bench took 334 CPU-s against 783 at
 trtol = 1, and the three calib runs 719 against 1695, with every count, code and decision the same.
+
+**Later, the largest step.** The transient benches' largest step became a parameter, `tmax`, set
+in the harness (commit 0469516), and the block simulations of the channel bench's model take the
+same value. Every transient bench at tt was run at 50, 100 and 200 ns (`signoff sim
+signoff/colmox.toml BENCH --corner tt -j 1` for channel, calib, count, wake, pdown and supply, on
+copies of commit d0382d8 that differ only in that value, with other simulations on the machine):
+
+| bench | figure | 50 ns | 100 ns | 200 ns |
+|---|---|---|---|---|
+| calib | codes at 10 k / 100 k / 320 kOhm | 146 / 50 / 16 | 146 / 50 / 16 | 146 / 50 / 16 |
+| calib | residual at 10 k / 100 k / 320 kOhm | 15.59 / 22.179 / 29.121 nA | 15.59 / 22.188 / 29.122 nA | 15.59 / 22.173 / 29.12 nA |
+| calib | every step's code and decision, 24 in all | | the same | the same |
+| calib | smallest step-end SNS_BOT, 320 kOhm step 4 | -0.0214 mV | -0.0437 mV | -0.0036 mV |
+| channel | code / counts / model's code and counts | 146 / 129, 233 / 146, 130, 233 | the same | the same |
+| channel | count error / resistance change | 0.020945 / -10.006 % | the same | the same |
+| channel | INT range | 0.78472 to 1.00595 V | 0.78471 to 1.00612 V | 0.78468 to 1.00596 V |
+| channel | IDAC wander | 6.390 nA | 6.396 nA | 6.403 nA |
+| channel | decision-following IDAC / SNS_TOP, channel run | -1.4439 nA / -847.43 uV | -1.4437 nA / -847.43 uV | -1.4449 nA / -847.30 uV |
+| channel | the model's block simulations: decision-following IDAC / SNS_TOP | -4.978 nA / -1535.3 uV | -4.972 nA / -1536.1 uV | -4.975 nA / -1538.1 uV |
+| count | ones / sequencer count / source / sink | 192 / 192 / 1.99838 / 1.99984 uA | the same | the same |
+| count | XP / XN move | 6.6839 / 6.2978 mV | 6.6886 / 6.2977 mV | 6.6863 / 6.2935 mV |
+| wake | wake-up / settled / reset release | 19.999 / 18.999 / 17.5014 us | the same | the same |
+| pdown | current | 0.000654 uA | 0.000654 uA | 0.000654 uA |
+| supply | current less sensor and IDAC | 35.3355 uA | the same | the same |
+
+Every other parameter of the model's block simulations was the same to the printed digit. The
+channel's CPU-s a cycle (1.44, 1.70 and 1.61) were taken under different loads and say nothing
+of the step. The wake deck of each run, rerun by hand with `rusage all` (the three at once), took
+85154, 81009 and 79793 transient iterations over 17411, 15976 and 15556 timepoints, 310, 294 and
+294 CPU-s: 200 ns saves about 6 % of the iterations, since most timepoints are still the clock
+edges' and the climbs after them. The step is now 200 ns in the harness and in the model's block
+simulations. The feedback DAC's own bench keeps its 20 ns over 16 us. Only tt was compared this
+way; the other corners and the mismatch samples run at 200 ns in CI, where the count, channel and
+wake posts void any run in which a retimed decision changes away from a CLK fall.
