@@ -160,5 +160,6 @@ of the step. The wake deck of each run, rerun by hand with `rusage all` (the thr
 294 CPU-s: 200 ns saves about 6 % of the iterations, since most timepoints are still the clock
 edges' and the climbs after them. The step is now 200 ns in the harness and in the model's block
 simulations. The feedback DAC's own bench keeps its 20 ns over 16 us. Only tt was compared this
-way; the other corners and the mismatch samples run at 200 ns in CI, where the count, channel and
-wake posts void any run in which a retimed decision changes away from a CLK fall.
+way. The other corners run at 200 ns in CI, where the count, channel and wake posts void any run
+in which a retimed decision changes away from a CLK fall; the mismatch record outside CI
+(`doc/mismatch.md`) was made at 50 ns, on commit d0382d8.
