@@ -42,3 +42,9 @@ benches pass with it (seq_tb 376 checks, seq_cal_tb 37, seq_wake_tb 14, no failu
 calib bench took the same codes as with the 42-cycle step at every corner and baseline (table
 above), with DONE at 222 to 235 us for 10 k and 100 kOhm and 138 us for 320 kOhm. A search now
 takes at most 344 cycles.
+
+**Over mismatch.** `make mismatch` on commit d0382d8 (the 43-cycle step, 50 ns largest step;
+`doc/mismatch.md`) ran the calib bench over its 20 fixed-seed samples at tt. At 10 kOhm the search
+chose codes 143 to 150 and left 1.4 to 37.7 nA; at 320 kOhm it chose code 16 (15 in sample 15)
+and left 4.0 to 53.0 nA. Every sample is within the 100 nA limit. The same record with the
+56-cycle step (commit 54aacc3) read 0.2 to 46.3 nA and 3.4 to 61.0 nA.
