@@ -47,4 +47,5 @@ takes at most 344 cycles.
 `doc/mismatch.md`) ran the calib bench over its 20 fixed-seed samples at tt. At 10 kOhm the search
 chose codes 143 to 150 and left 1.4 to 37.7 nA; at 320 kOhm it chose code 16 (15 in sample 15)
 and left 4.0 to 53.0 nA. Every sample is within the 100 nA limit. The same record with the
-56-cycle step (commit 54aacc3) read 0.2 to 46.3 nA and 3.4 to 61.0 nA.
+56-cycle step (commit 54aacc3, on the whole extraction, so each finger had another draw) read
+0.2 to 46.3 nA and 3.4 to 61.0 nA.
