@@ -89,17 +89,16 @@ and `python3 doc/table.py --label "..."` writes its table of results from the sa
 runs the sequencer's OpenROAD flow alone.
 
 `make mismatch` and `make crossings` run the records kept outside CI (`doc/mismatch.md`,
-`doc/crossings.md`), both with the IDAC array extracted. The mismatch record was last made on
-commit d0382d8, with the 43-cycle calibration step and the array less its dummy fingers, at a 50
-ns largest step. Over its 20 mismatch samples at tt the calibration chose codes 143 to 150 at 10
-kOhm with residuals of 1.4 to 37.7 nA, and code 16 (15 in one sample) at 320 kOhm with 4.0 to
-53.0 nA, all within 100 nA; the 256-cycle count of 1.000 uA read 190 to 194, since the feedback
-source current spreads from 1.886 to 2.109 uA (the count rows are judged at the nominal sample
-only). The crossings record was last made on commit 54aacc3, before those changes, and was not
-run again for them: at the five crossings of the
-specification's ranges every block's shortest bench holds its rows, counts 191 and 192 included,
-except the wake-up at ff and 85 C with 1.62 V (168 us) and with 1.98 V and high R and C (176 us),
-which stands in `signoff/pending`.
+`doc/crossings.md`), both with the IDAC array extracted. The mismatch record was last made on commit
+d0382d8, with the 43-cycle calibration step and the array less its dummy fingers, at a 50 ns largest
+step. Over its 20 mismatch samples at tt the calibration chose codes 143 to 150 at 10 kOhm with
+residuals of 1.4 to 37.7 nA, and code 16 (15 in one sample) at 320 kOhm with 4.0 to 53.0 nA, all
+within 100 nA; the 256-cycle count of 1.000 uA read 190 to 194, since the feedback source current
+spreads from 1.886 to 2.109 uA (the count rows are judged at the nominal sample only). The crossings
+record was last made on commit 54aacc3, before those changes, and was not run again for them: at the
+five crossings of the specification's ranges every block's shortest bench holds its rows, counts 191
+and 192 included, except the wake-up at ff and 85 C with 1.62 V (168 us) and with 1.98 V and high R
+and C (176 us), which stands in `signoff/pending`.
 
 Tools the project needs, all on the PATH: `signoff` (the project's sign-off), ngspice 45 with
 XSPICE and `vlnggen`, xschem, Magic, Verilator, Icarus Verilog, OpenROAD and Yosys with
