@@ -1,9 +1,9 @@
 * Channel harness: supplies, reference, bias current, clock, sequencer and core
 .param vbench=1.8 tclk=1u
 
-* transient's largest step: at 200 ns every bench at tt kept its codes, counts and decisions, with
-* residuals within 0.01 nA of 50 ns, for 6 % fewer iterations (note "Whole-channel transient cost")
-.param tmax=200n
+* transient's largest step: 200 ns held every figure at tt but voided the wake bench at ss_cold
+* (note "Whole-channel transient cost")
+.param tmax=50n
 
 * supplies through their bond-wire resistance
 vdda vdda_pad 0 {vdd}

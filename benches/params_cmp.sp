@@ -16,7 +16,7 @@ vramp ramp 0 pwl(0 0.896 80u 0.904 160u 0.896)
 rint ramp int 1k
 cint int 0 20p
 
-.tran 50n 161u 0 200n
+.tran 50n 161u 0 50n
 .control
 run
 * Q is the decision (INT below VREF) from each rise of CLK, at whole microseconds.

@@ -34,7 +34,7 @@ cw_sns_bot sns_bot 0 32f
 vhold hold 0 0.9
 rgm sns_bot hold {1/gm}
 
-.tran 50n {follow_stop} 0 200n
+.tran 50n {follow_stop} 0 50n
 .control
 run
 wrdata follow.data v(sns_top) i(vidac)

@@ -17,7 +17,8 @@ export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and repair
-export CORE_UTILIZATION = 40
+# 40 % left the detailed router one violation that it took some 50 iterations to clear
+export CORE_UTILIZATION = 35
 export HOLD_SLACK_MARGIN = 0.2
 export OR_SEED = 1
 export NUM_CORES = 2
