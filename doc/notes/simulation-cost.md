@@ -158,8 +158,18 @@ channel's CPU-s a cycle (1.44, 1.70 and 1.61) were taken under different loads a
 of the step. The wake deck of each run, rerun by hand with `rusage all` (the three at once), took
 85154, 81009 and 79793 transient iterations over 17411, 15976 and 15556 timepoints, 310, 294 and
 294 CPU-s: 200 ns saves about 6 % of the iterations, since most timepoints are still the clock
-edges' and the climbs after them. The step is now 200 ns in the harness and in the model's block
-simulations. The feedback DAC's own bench keeps its 20 ns over 16 us. Only tt was compared this
-way. The other corners run at 200 ns in CI, where the count, channel and wake posts void any run
-in which a retimed decision changes away from a CLK fall; the mismatch record outside CI
-(`doc/mismatch.md`) was made at 50 ns, on commit d0382d8.
+edges' and the climbs after them. Only tt was compared this way.
+
+**Failed at ss_cold.** With the step at 200 ns in the harness and in the model's block
+simulations, the CI run of 57240fd (a clean clone with an empty HOME) voided the wake bench at
+ss_cold: its post found BIT changing once away from a CLK fall, at 8.414 us, in the wake-up hold,
+so the rows wakeup and reset_release had no value there and the macro's sign-off failed. Every
+other row passed at every corner in that run; the channel, calib and count posts found no such
+change.
+
+**Cause.** Not read off the waveform. It is the failure that the clock's listed edges had
+mended at 50 ns (the clock-edge note): a long step over a CLK edge lets the comparator's latch or
+the retiming flop take its other state.
+
+**Fix.** The step is back at 50 ns in the harness and in the model's block simulations; 100 ns
+was not tried at ss_cold or ff_hot. The saving was 6 % of the iterations at most.
