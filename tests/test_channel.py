@@ -95,9 +95,10 @@ def test_channel_follow_signs(tmp_path):
     assert result["top_follow_uv"] == pytest.approx(-800, abs=2)
 
 
-def test_channel_without_feedback_start_fails(tmp_path):
-    channel_log(tmp_path, start=False)
-    with pytest.raises(PostError, match="fb_start1"):
+@pytest.mark.parametrize("left_out, named", [("start", "fb_start1"), ("analysis", "cpu_s")])
+def test_channel_without_feedback_start_or_analysis_time_fails(tmp_path, left_out, named):
+    channel_log(tmp_path, **{left_out: False})
+    with pytest.raises(PostError, match=named):
         channel.channel_figures(tmp_path)
 
 
@@ -136,12 +137,6 @@ def test_channel_int_range_in_both_orders(tmp_path):
     second = channel.channel_figures(tmp_path)
     assert first["int_min"] == second["int_min"] == 0.70
     assert first["int_max"] == second["int_max"] == 1.10
-
-
-def test_channel_without_analysis_time_fails(tmp_path):
-    channel_log(tmp_path, analysis=False)
-    with pytest.raises(PostError, match="cpu_s"):
-        channel.channel_figures(tmp_path)
 
 
 def test_channel_with_missing_count_fails(tmp_path):
