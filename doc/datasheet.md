@@ -66,10 +66,10 @@ cycle. COUNT holds the ones, so that
 
     I_in = I_sensor - I_idac = 4 uA x COUNT / N - 2 uA.
 
-For example, with the IDAC at code 150 (15.0 uA) and a 10 kOhm sensor at VDAC code 12 (1.046 V,
-14.63 uA), I_in is -0.38 uA and a 256-cycle conversion counts 104 (the agree bench at tt in the
-CI run of 3a7f88b, where the transistors, schematic with the array extracted, and the model both
-count 104). A readout works in the units of
+For example, with the IDAC at code 146 (14.60 uA) and a 10 kOhm sensor at VDAC code 12 (1.046 V,
+14.63 uA), I_in is about 0.02 uA and a 256-cycle conversion counts 129 (the channel bench at tt in the
+CI run of 7652246: the transistors, schematic with the array extracted, calibrated to code 146 and
+counted 129, and the model counted 130 at that code). A readout works in the units of
 the two DACs, which copy the same bias: the baseline current is CAL x 100 nA plus the first
 conversion's I_in, and a gas step moves the conductance by the change of I_in over SNS_TOP less
 VREF.
@@ -82,7 +82,7 @@ measurement.
 
 ## Key figures
 
-Typical corner (tt, 1.8 V, 27 C) unless a corner is named, from the CI run of 3a7f88b, like
+Typical corner (tt, 1.8 V, 27 C) unless a corner is named, from the CI run of 7652246, like
 every figure in this datasheet.
 
 | figure | value | view |
@@ -98,7 +98,7 @@ every figure in this datasheet.
 | VDDA current while converting, less sensor and IDAC | 35.3 uA | schematic, array extracted |
 | VDDA current in power-down, CLK running | 0.006 uA at ff_hot | schematic, array extracted |
 | wake-up to the first valid decision | 19.999 us at every corner | schematic, array extracted |
-| sequencer | 496 standard cells and 140 taps, 5,635 um2 on sky130hd (52 % of its core), routed with no violation | OpenROAD flow |
+| sequencer | 509 standard cells and 168 taps, 5,729 um2 on sky130hd (47 % of its core), routed with no violation | OpenROAD flow |
 
 ## Results
 
@@ -112,38 +112,38 @@ during the hold) sits beside those of the specification. Where a row has a sweep
 given in its order (10 k, 100 k and 320 kOhm for the residual; 10 k and 320 kOhm for the VDAC
 buffer).
 
-<!-- results: written by doc/table.py from the CI run of 3a7f88b; do not edit -->
+<!-- results: written by doc/table.py from the CI run of 7652246; do not edit -->
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| residual | at most 100 nA | 15.6 / 22.184 / 29.108 | 23.56 / 58.827 / 24.521 | 32.21 / 21.838 / 28.819 | schematic, array extracted |
+| residual | at most 100 nA | 15.59 / 22.179 / 29.121 | 23.54 / 37.28 / 24.523 | 26.35 / 21.819 / 28.828 | schematic, array extracted |
 | count_tt | 191 to 193 counts | 192 |  |  | schematic, array extracted |
 | count | 190 to 194 counts | 192 | 191 | 192 | schematic, array extracted |
 | channel_tt | at most 2 counts | 0.020945 |  |  | schematic, array extracted |
-| channel | at most 3 counts | 0.020945 | 0.22105 | 1.1994 | schematic, array extracted |
-| idac_dnl | at most 0.5 LSB | 0.421 (worst of 20 samples) |  |  | schematic, array extracted |
-| idac_inl | at most 1 LSB | 0.644 (worst of 20 samples) |  |  | schematic, array extracted |
+| channel | at most 3 counts | 0.020945 | 0.22105 | 0.17966 | schematic, array extracted |
+| idac_dnl | at most 0.5 LSB | 0.445 (worst of 20 samples) |  |  | schematic, array extracted |
+| idac_inl | at most 1 LSB | 0.619 (worst of 20 samples) |  |  | schematic, array extracted |
 | ota_gain | at least 60 dB | 83.082 | 83.282 | 81.684 | schematic |
 | ota_pm | at least 55 deg | 130.82 | 120.22 | 141.71 | schematic |
 | vbuf_pm | at least 45 deg | 82.072 / 66.524 | 78.25 / 69.872 | 80.13 / 63.483 | schematic |
 | wakeup | at most 20 us | 19.999 | 19.999 | 19.999 | schematic, array extracted |
 | pd_current | at most 1 uA |  |  | 0.0058594 | schematic, array extracted |
 | supply | at most 80 uA | 35.336 |  |  | schematic, array extracted |
-| model_agreement | at most 2 counts | 0 | 1 | 0 | model against transistors (schematic, array extracted) |
+| model_agreement | at most 2 counts | 1 | 1 | 0 | model against the channel bench's transistors (schematic, array extracted) |
 | model_resistance_error (stretch) | at most 0.1 % | 0.16233 | 0.22419 | 0.16662 | model, block parameters at the corner |
 | noise (stretch) | at most 0.5 nA | 0.50477 | 0.54399 | 0.4823 | schematic, array extracted, .noise estimate |
 | seq_bench | at most 0 | 0 |  |  | RTL in Icarus |
 | seq_checks | at least 1 | 376 |  |  | RTL in Icarus |
 | seq_reset | at most 0 | 0 |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  | OpenROAD flow, sky130hd |
-| flow_setup | at least 0 ns | 297.49 |  |  | OpenROAD flow, sky130hd |
-| flow_hold | at least 0 ns | 0.2072 |  |  | OpenROAD flow, sky130hd |
+| flow_setup | at least 0 ns | 297.5 |  |  | OpenROAD flow, sky130hd |
+| flow_hold | at least 0 ns | 0.2055 |  |  | OpenROAD flow, sky130hd |
 | flow_derate | at least 5 % | 5 |  |  | OpenROAD flow, sky130hd |
 | flow_period | at most 1000 ns | 1000 |  |  | OpenROAD flow, sky130hd |
 | reset_release | at most 18 us | 17.501 | 17.502 | 17.501 | schematic, array extracted |
 | start_during_hold | at most 0 | 0 |  |  | RTL in Icarus |
 | start_during_hold_checks | at least 10 | 14 |  |  | RTL in Icarus |
-| idac_wander | at most 10 nA | 6.3864 |  |  | schematic, array extracted |
+| idac_wander | at most 10 nA | 6.3904 |  |  | schematic, array extracted |
 | fbdac_source_tt | 1.994 to 2.006 uA | 1.9986 |  |  | schematic, array extracted |
 | fbdac_source | 1.984 to 2.016 uA | 1.9986 | 1.9995 | 2.0101 | schematic, array extracted |
 | fbdac_sink_tt | 1.994 to 2.006 uA | 1.9999 |  |  | schematic, array extracted |
