@@ -260,9 +260,13 @@ work, and the last column says so where nothing covers the case yet.
        (threshold near -50.6 nA) and three reset cycles, chosen from the calib bench at every
        corner and over 20 mismatch samples (the note on the calibration step's length). The
        macro's benches simulate the array's extraction less its 104 dummy fingers (the note on
-       the array's dummy fingers). The shorter wake tail waits for case 22.
+       the array's dummy fingers). A 200 ns largest step was measured and dropped, since it voided
+       the wake bench at ss_cold. The shorter wake tail waits for case 22.
      - ``.ci/run`` prints its CPU time and the channel bench its ``cpu_s_per_cycle``; the README
-       quotes both with their run. The budget still stands in ``signoff/pending``.
+       quotes both with their run. The CI run of 7652246 took 192.5 CPU-minutes and 34.5 minutes,
+       and the CI of 24a46d0 on the same machine the same day 290.4 and 47.9, so the cuts saved
+       34 % of the CPU time; both figures are over the budget, which still stands in
+       ``signoff/pending``.
    * - 24
      - Two sequencers in one deck share the d_cosim shim's table of previous outputs, so B's reset
        would stay closed through A's conversion.

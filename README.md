@@ -28,7 +28,7 @@ IBIAS ─► idac_array reference ─► bias copies    ▲                     
 
 ## Results
 
-Every figure below comes from the CI run of 3a7f88b (`.ci/run` on a clean clone with an empty
+Every figure below comes from the CI run of 7652246 (`.ci/run` on a clean clone with an empty
 HOME), which ended in SIGNOFF PASS for the drawn array and for the macro. The transistor rows run
 on schematics with junction areas and estimated wire loads, with the IDAC unit array extracted
 from its layout (capacitance only) in every bench that holds it. The model rows run the Python
@@ -38,11 +38,11 @@ model on parameters from block simulations at the same corner in the same run. T
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.6 / 58.8 / 24.5 nA | 32.2 / 21.8 / 28.8 nA | transistors |
+| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 37.3 / 24.5 nA | 26.4 / 21.8 / 28.8 nA | transistors |
 | 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 192 | transistors |
-| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 1.20 | transistors |
-| model against transistors, 256-cycle counts at 10 kOhm before and after a -10 % step (in this run the agree bench's own transistor run, at IDAC code 150) | at most 2 counts apart | 0 (104, 208) | 1 (106 and 210 against 107 and 211) | 0 (106, 209) | model and transistors |
-| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.42 / 0.64 LSB | | | array extracted |
+| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 0.18 | transistors |
+| model against transistors, the larger difference of the two 256-cycle counts at 10 kOhm before and after a -10 % step, on the channel bench's own run and its calibrated code | at most 2 counts apart | 1 (model 130, 233 against 129, 233) | 1 (125, 229 against 126, 230) | 0 (131, 235) | model and transistors |
+| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.44 / 0.62 LSB | | | array extracted |
 | array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | extracted array, DRC clean and LVS match |
 | integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | schematic |
 | integrator loop phase margin, upper crossing | at least 55 deg | 131 deg | 120 deg | 142 deg | schematic |
@@ -51,29 +51,29 @@ model on parameters from block simulations at the same corner in the same run. T
 | power-down current, CLK running | at most 1 uA at ff_hot | | | 0.006 uA | transistors |
 | supply current less sensor and IDAC, converting | at most 80 uA at tt | 35.3 uA | | | transistors |
 | sequencer bench: failures, checks; reset test: unknown outputs | 0; at least 1; 0 | 0; 376; 0 | | | RTL in Icarus |
-| sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.207 ns | | | OpenROAD flow, sky130hd |
+| sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.206 ns | | | OpenROAD flow, sky130hd |
 | input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.505 nA | 0.544 nA | 0.482 nA | transistors, .noise |
 | resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.16 % | 0.22 % | 0.17 % | model |
+| CI cost: CPU time and wall time on 8 cores; the channel bench's CPU-s a clock cycle | at most 75 CPU-minutes and 30 minutes; 0.3 CPU-s a cycle | 192.5 CPU-minutes and 34.5 minutes (CI run of 7652246); 1.50 CPU-s a cycle | 1.59 CPU-s a cycle | 1.40 CPU-s a cycle | `.ci/run` and the channel bench; missed, in `signoff/pending` |
 
 Rows of the project's own hold too: the feedback DAC's source and sink currents within 0.3 % of
 2 uA at tt and 0.8 % at every corner (1.9986 and 1.9999 uA at tt, 2.0101 uA at ff_hot at the
 most), the IDAC's cycle-mean wander in the channel (6.4 nA at tt against 10 nA), the reset's
 opening 17.5 us after PD falls (against 18 us), and a START during the wake-up hold in the RTL.
 
-In the channel bench at tt the calibration chose code 146 after 276 cycles, the two conversions
-counted 129 and 233, INT stayed between 0.78 and 1.01 V, and the measured resistance change was
--10.01 % for a -10 % step. The channel bench also holds the model to its own run. At tt, in
-`signoff sim` of the channel bench on commit 09f6bae (not a CI run), the transistors again chose
-code 146 and counted 129 and 233, and the model counted 130 and 233 at that code, one count apart;
-the model's own calibration chose 146 as well. In the model at tt a count of a 4096-cycle conversion
-is 0.976 nA, the noise drawn from the .noise density gives 0.53 nA rms over a conversion at 100
-kOhm, and the dynamic range over that and the quantisation is 70.4 dB. The parts of SNS_TOP and of
-the IDAC current that follow the decision move with the integrator's current and cancel over a
-conversion (`doc/notes/model-follow-parts.md`). The largest noise contributors at tt are the VDAC
-buffer's input pair (0.145 nA each) and single fingers of the IDAC array (0.131 nA each, which the
-extraction names by number only). The wake-up reads 19.999 us because the first decision after the
-reset opens comes at 19.999 us and every current is settled by then; the margin is the hold's, as
-the plan says.
+In the channel bench at tt the calibration chose code 146 and the first conversion began at 223.5
+us, the two conversions counted 129 and 233, INT stayed between 0.78 and 1.01 V, and the measured
+resistance change was -10.01 % for a -10 % step. The channel bench also holds the model to its own
+run: at that code the model counted 130 and 233, one count apart, and the model's own calibration
+chose 146 as well (147 and 147 at ss_cold, 146 and 146 at ff_hot). In the model at tt a count of a
+4096-cycle conversion is 0.976 nA, the noise drawn from the .noise density gives 0.53 nA rms over a
+conversion at 100 kOhm, and the dynamic range over that and the quantisation is 70.4 dB. The parts
+of SNS_TOP and of the IDAC current that follow the decision move with the integrator's current and
+cancel over a conversion (`doc/notes/model-follow-parts.md`). The largest noise contributors at tt
+are the VDAC buffer's input pair (0.145 nA each) and single fingers of the IDAC array (0.131 nA
+each, which the extraction names by number only). The wake-up reads 19.999 us because the first
+decision after the reset opens comes at 19.999 us and every current is settled by then; the margin
+is the hold's, as the plan says.
 
 ## Getting started
 
@@ -208,48 +208,44 @@ change has its note in `doc/notes/`.
 
 ## Cost
 
-The CI run of 3a7f88b (`.ci/run` on a clean clone on this machine's 8 cores, nothing else running)
-took 166 CPU-minutes and 28.2 minutes of wall time: the macro's benches 23.2 minutes and its three
-planted faults, run after them, 3.9. Two more runs with the same benches took 151 CPU-minutes and
-26.1 minutes (aeb3da4) and 182 CPU-minutes and 30.7 minutes (47405e9, which changed only an
-unused import and a test), so the same work costs 10 % more or less from run to run here. The
-budgets are 75 CPU-minutes and 30 minutes: the CPU budget is missed by more than twice, and the
-wall time by the slowest run. On a 2-core machine 182 CPU-minutes need at least 91 of the 120
-minutes that CI allows. The channel bench cost 0.91, 1.12 and 1.02 CPU-s a clock cycle
-at tt, ss_cold and ff_hot (its own `cpu_s_per_cycle`), against 0.3, and the agree bench's
-transistor run 1.04, 1.15 and 0.92 over its 560 cycles; in the run of 47405e9 the channel took
-0.96, 1.11 and 1.10 CPU-s a cycle. The budgets stand in `signoff/pending`.
+The CI run of 7652246 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores
+with nothing else running) took 192.5 CPU-minutes and 34.5 minutes of wall time and ended in
+SIGNOFF PASS: the macro's benches 28.5 minutes and its three planted faults, run after them, 4.7.
+On the same machine, the same day and the same way, the CI of 24a46d0, the channel as first
+signed off, took 290.4 CPU-minutes and 47.9 minutes (benches 40.1, faults 5.9), against the 166
+CPU-minutes and 29.6 minutes that it took on the machine of its own run. So this machine runs the
+same work about 1.7 times slower, and on it the cuts saved 34 % of the CPU time and 28 % of the
+wall time. The budgets are 75 CPU-minutes and 30 minutes, and the aim for these cuts was 110
+CPU-minutes and 25 minutes; on this machine both are missed, and 192.5 CPU-minutes would need at
+least 96 of the 120 minutes that CI allows on 2 cores. The budgets stand in `signoff/pending`.
 
-Since the CI run of 0f7fdc1 (103 CPU-minutes), the model's two benches, the feedback DAC bench,
-the sequencer's bench and flow, and two faults were added. In the run of 47405e9 the agree bench's
-transistor run, about 560 cycles at each corner, took 29 CPU-minutes, and the block simulations
-that give the model its parameters 17 CPU-minutes over both model benches and the three corners
-(half of it the DC sweep of the IDAC segments and the VDAC levels); the OpenROAD flow takes about
-3 CPU-minutes, and the sequencer's benches seconds.
+Summed run times of the two runs (each run's wall time from its deck to its log, with about one
+run a core, so close to its CPU time):
 
-The agree bench's own transistor run has since gone. The channel bench runs the model's block
-simulations beside its transistor run, two at a time, and holds the model to that run. The block
-simulations still run in two benches, so CI should save about the 29 CPU-minutes of that transistor
-run; no CI run has measured it yet. In `signoff sim` of the channel bench at tt on commit 09f6bae,
-on a machine that other simulations kept fully loaded, the bench took 35.1 minutes of wall time and
-38.6 CPU-minutes. The transistors took 34.9 of them (2.53 CPU-s a cycle, against 0.91 in the quiet
-CI run of 3a7f88b), and the block simulations and the model the rest.
+| bench | 24a46d0 | 7652246 | what changed |
+|---|---|---|---|
+| channel, 3 runs | 80.7 min (1.83, 1.92, 1.65 CPU-s a cycle, 829 to 837 cycles) | 61.2 min (1.50, 1.59, 1.40 CPU-s a cycle, 754 to 767 cycles), the model's block simulations included | shorter calibration; the array less its dummy fingers; the model's block simulations moved in |
+| calib, 9 runs | 73.8 min | 54.5 min | 43-cycle steps in place of 56; dummy fingers out |
+| agree, 3 runs | 39.1 min | gone | the model is held to the channel's own run |
+| count, 3 runs | 25.8 min | 30.3 min | dummy fingers out; the rise was not looked into |
+| wake, 3 runs | 19.8 min | 17.9 min | dummy fingers out |
+| model, 3 runs | 9.6 min | 5.9 min | nothing in the bench; the fall was not looked into |
+| idac, 20 runs | 7.2 min | 8.2 min | |
+| flow | 3.5 min | 2.4 min | 35 % utilisation (`doc/notes/flow-router-utilisation.md`) |
 
-The run of 7b0be01 took 292 CPU-minutes and 64 minutes, with the channel at 2.42 to 2.67 CPU-s a
-cycle. The benches' clock now lists every edge, with corners inside each, because ngspice's PULSE
-source missed the breakpoints of some edges, and the long steps there had flipped the
-comparator's latch and the retiming flop whenever trtol was above 1; with that, the transients run
-at ngspice's own trtol of 7 again, and every figure at tt stayed within its resolution
-(`doc/notes/clock-edge-breakpoints.md`).
+The channel bench is the longest run and sets the wall time: it started 6.5 minutes into the
+macro's benches, once signoff had started the calib and count runs, and ended last.
 
-Earlier cuts (`doc/notes/simulation-cost.md`): the VDAC selection tree is single PMOS switches and
-the IDAC decoder has 84 transistors in place of 136, a calibration's rejected steps end early (DONE
-rises at 179 to 181 us for 320 kOhm and 297 to 305 us for the others, where every run went to 485
-us), and the channel bench stops 3 us after its second DONE (829 cycles at tt, where it ran 1015).
-Device bypass stays off, because it held device currents within 0.1 % and showed as tens of nA on
-the IDAC and as count drift. Gear integration was tried and dropped. The extracted array adds one
-device a finger, 369 of them with its dummy ring, where the schematic had 23 and raised the
-channel's cost at tt from 1.09 to 1.57 CPU-s a cycle when it was drawn
-(`doc/notes/extracted-array-cost.md`). Not tried yet: the 104 dummy fingers of the array's ring,
-which are devices in every bench that holds the array, and the IDAC decoder, each about a fifth of
-an iteration's cost.
+A larger transient step was measured and dropped: at 200 ns every figure at tt held and the wake
+deck took 6 % fewer iterations, but the CI run of 57240fd voided the wake bench at ss_cold
+(`doc/notes/simulation-cost.md`). That run also met a stubborn route in the sequencer's flow, now
+mended.
+
+Earlier cuts (`doc/notes/simulation-cost.md`, `doc/notes/clock-edge-breakpoints.md`,
+`doc/notes/extracted-array-cost.md`): the VDAC selection tree is single PMOS switches, the IDAC
+decoder has 84 transistors in place of 136, a calibration's rejected steps end early, the channel
+bench stops 3 us after its second DONE, the clock lists every edge so the transients run at
+ngspice's trtol of 7, and device bypass stays off because it moved device currents by tens of nA.
+Gear integration was tried and dropped. The macro's benches simulate the array's extraction less
+its 104 dummy fingers (265 devices of 369; `doc/notes/array-dummy-fingers.md`). Not tried: moving
+the IDAC's thermometer decoding into the sequencer, which would take out about 40 devices.

@@ -173,3 +173,12 @@ the retiming flop take its other state.
 
 **Fix.** The step is back at 50 ns in the harness and in the model's block simulations; 100 ns
 was not tried at ss_cold or ff_hot. The saving was 6 % of the iterations at most.
+
+**Still open, after the cuts of the channel's agreement, the calibration step and the dummy
+fingers.** The CI run of 7652246 took 192.5 CPU-minutes and 34.5 minutes on this machine's 8
+cores, against the 110 CPU-minutes and 25 minutes aimed at. The CI of 24a46d0, from before these
+cuts, took 290.4 CPU-minutes and 47.9 minutes on the same machine the same day, where its own CI
+run had taken 166 and 29.6 on another day: this machine ran the same work about 1.7 times slower,
+and the cuts saved 34 % of the CPU time and 28 % of the wall time on it. The channel bench's
+transistor run (1.40 to 1.59 CPU-s a cycle over about 760 cycles a corner) is the longest run and
+sets the wall time; the budget stays in `signoff/pending`.
