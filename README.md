@@ -89,7 +89,7 @@ and `python3 doc/table.py --label "..."` writes its table of results from the sa
 runs the sequencer's OpenROAD flow alone.
 
 `make mismatch` and `make crossings` run the records kept outside CI (`doc/mismatch.md`,
-`doc/crossings.md`), both with the IDAC array extracted. The mismatch record was last made on commit
+`doc/crossings.md`), both on the schematics with the IDAC array extracted. The mismatch record was last made on commit
 d0382d8, with the 43-cycle calibration step and the array less its dummy fingers, at a 50 ns largest
 step. Over its 20 mismatch samples at tt the calibration chose codes 143 to 150 at 10 kOhm with
 residuals of 1.4 to 37.7 nA, and code 16 (15 in one sample) at 320 kOhm with 4.0 to 53.0 nA, all
@@ -229,7 +229,7 @@ run a core, so close to its CPU time):
 | agree, 3 runs | 39.1 min | gone | the model is held to the channel's own run |
 | count, 3 runs | 25.8 min | 30.3 min | dummy fingers out; the rise was not looked into |
 | wake, 3 runs | 19.8 min | 17.9 min | dummy fingers out |
-| model, 3 runs | 9.6 min | 5.9 min | nothing in the bench; the fall was not looked into |
+| model, 3 runs | 9.6 min | 5.9 min | the sweep moved to `colmox/sweep.py`; the fall was not looked into |
 | idac, 20 runs | 7.2 min | 8.2 min | |
 | flow | 3.5 min | 2.4 min | 35 % utilisation (`doc/notes/flow-router-utilisation.md`) |
 

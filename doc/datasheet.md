@@ -67,9 +67,9 @@ cycle. COUNT holds the ones, so that
     I_in = I_sensor - I_idac = 4 uA x COUNT / N - 2 uA.
 
 For example, with the IDAC at code 146 (14.60 uA) and a 10 kOhm sensor at VDAC code 12 (1.046 V,
-14.63 uA), I_in is about 0.02 uA and a 256-cycle conversion counts 129 (the channel bench at tt in the
-CI run of 7652246: the transistors, schematic with the array extracted, calibrated to code 146 and
-counted 129, and the model counted 130 at that code). A readout works in the units of
+14.63 uA), I_in is about 0.02 uA and a 256-cycle conversion counts 129 (the channel bench at tt in
+the CI run of 7652246: the transistors, schematic with the array extracted, calibrated to code 146
+and counted 129, and the model counted 130 at that code). A readout works in the units of
 the two DACs, which copy the same bias: the baseline current is CAL x 100 nA plus the first
 conversion's I_in, and a gas step moves the conductance by the change of I_in over SNS_TOP less
 VREF.

@@ -6,9 +6,9 @@ OpenROAD flow at 40 % core utilisation left the detailed router one violation fr
 setup slack 297.49 ns, hold slack 0.2115 ns, all rows met), but the flow bench took about 11
 minutes of wall time and most of two cores for it, where it had taken about 3 CPU-minutes.
 
-**Cause.** The new step counter and its compares changed the netlist and its placement, and one
-spot was left too crowded for the router's rip-up to clear quickly. The violation's layer and
-rule were not read off the log.
+**Cause.** Not found. The new step counter and its compares changed the netlist and so the
+placement; the likeliest cause is one spot left too crowded for the router's rip-up to clear
+quickly. The violation's layer and rule were not read off the log.
 
 **Fix.** 35 % core utilisation. Run by hand (`sh flow/run.sh` on a clone of 57240fd with only that
 setting changed, two such runs at once), 35 % and 30 % both routed with 0 violations after the

@@ -133,7 +133,8 @@ trtol = 1, and the three calib runs 719 against 1695, with every count, code and
 in the harness (commit 0469516), and the block simulations of the channel bench's model take the
 same value. Every transient bench at tt was run at 50, 100 and 200 ns (`signoff sim
 signoff/colmox.toml BENCH --corner tt -j 1` for channel, calib, count, wake, pdown and supply, on
-copies of commit d0382d8 that differ only in that value, with other simulations on the machine):
+copies of commit d0382d8 that differ only in that value, on the schematics with the array extracted
+less its dummy fingers, with other simulations on the machine):
 
 | bench | figure | 50 ns | 100 ns | 200 ns |
 |---|---|---|---|---|
@@ -167,9 +168,9 @@ so the rows wakeup and reset_release had no value there and the macro's sign-off
 other row passed at every corner in that run; the channel, calib and count posts found no such
 change.
 
-**Cause.** Not read off the waveform. It is the failure that the clock's listed edges had
-mended at 50 ns (the clock-edge note): a long step over a CLK edge lets the comparator's latch or
-the retiming flop take its other state.
+**Cause.** Not read off the waveform. The likeliest cause is the failure that the clock's listed
+edges had mended at 50 ns (the clock-edge note): a long step over a CLK edge lets the comparator's
+latch or the retiming flop take its other state.
 
 **Fix.** The step is back at 50 ns in the harness and in the model's block simulations; 100 ns
 was not tried at ss_cold or ff_hot. The saving was 6 % of the iterations at most.
