@@ -1,13 +1,15 @@
 // Sequencer of the colmox readout channel.
-// After PD falls it raises BOOST for a few cycles and holds the integrator in reset, latching any
-// START edge that arrives meanwhile. A measurement then runs a binary search of the IDAC code (MSB
-// first, one integrate-and-compare step per bit), an incremental conversion that counts the
-// comparator's ones, or both, as MODE asks. A search step that sees INT above VREF once its forced
-// cycles are over has rejected its bit and ends there. The state moves on CLK rising edges, so
-// every count below is in rising edges; the analog controls follow on the falling edge.
+// BOOST is high in power-down, where the bias cell gates it off with PDB, so the gate line's boost
+// starts as PD falls and ends a few cycles into the hold. The hold keeps the integrator in reset
+// and latches any START edge that arrives meanwhile, applying that measurement's first IDAC code
+// at once. A measurement then runs a binary search of the IDAC code (MSB first, one
+// integrate-and-compare step per bit), an incremental conversion that counts the comparator's
+// ones, or both, as MODE asks. A search step that sees INT above VREF once its forced cycles are
+// over has rejected its bit and ends there. The state moves on CLK rising edges, so every count
+// below is in rising edges; the analog controls follow on the falling edge.
 module colmox_seq #(
-  parameter int HOLD_CYCLES  = 13,
-  parameter int BOOST_CYCLES = 4,
+  parameter int HOLD_CYCLES  = 7,
+  parameter int BOOST_CYCLES = 2,
   parameter int STEP_CYCLES  = 43,
   parameter int STEP_RESET   = 3,
   parameter int FORCE_CYCLES = 1
@@ -97,10 +99,13 @@ module colmox_seq #(
       start_sync <= start_meta;
       start_prev <= start_sync;
 
-      // A START edge outside a measurement is kept until the hold ends
+      // A START edge outside a measurement is kept until the hold ends. Its first IDAC code goes
+      // out at once, so that the IDAC takes the sensor's current through the hold and the
+      // virtual ground is already held when the reset opens.
       if (start_edge && (state == HOLD || state == IDLE)) begin
         pending <= 1'b1;
         done    <= 1'b0;
+        code    <= (mode == MODE_CONVERT || mode == 2'd3) ? icode : 8'h80;
       end
 
       if (pd_sync) begin
@@ -109,7 +114,7 @@ module colmox_seq #(
         rst_d      <= 1'b1;
         fb_en_d    <= 1'b0;
         fb_src_d   <= 1'b0;
-        boost      <= 1'b0;
+        boost      <= 1'b1;
       end else begin
         case (state)
           HOLD: begin

@@ -47,6 +47,14 @@ def test_wake_hold_and_held_start(tmp_path):
     assert failures == 0, output
 
 
+def test_wake_test_catches_the_code_held_back(tmp_path):
+    rtl = patched_rtl(tmp_path, "tests/cases/seq_code_at_hold_end.patch")
+    _, failures, output = run_bench(tmp_path, "seq_wake_tb", rtl)
+    assert failures > 0
+    assert "three edges after START during the hold" in output
+    assert "three edges after START in power-down" in output
+
+
 def test_calibration_search_and_early_step_end(tmp_path):
     checks, failures, output = run_bench(tmp_path, "seq_cal_tb")
     assert checks >= 30

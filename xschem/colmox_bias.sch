@@ -30,7 +30,7 @@ C {lab_pin.sym} 220 -200 0 1 {name=lMBPb lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MBN L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=lMBNd lab=BOOSTB}
 C {lab_pin.sym} 180 300 0 0 {name=lMBNg lab=BOOST}
-C {lab_pin.sym} 220 330 0 1 {name=lMBNs lab=VSSA}
+C {lab_pin.sym} 220 330 0 1 {name=lMBNs lab=NB}
 C {lab_pin.sym} 220 300 0 1 {name=lMBNb lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MBOOST L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=lMBOOSTd lab=VGN}
@@ -165,3 +165,80 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -200 0 0 {name=CVCPF model=cap_mim_m3_1 W
 C {lab_pin.sym} 2800 -230 0 1 {name=lcvcpf1 lab=VDDA}
 C {lab_pin.sym} 2800 -170 0 1 {name=lcvcpf2 lab=VCPF}
 T {1.8 pF} 2820 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MBN2 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=lMBN2d lab=NB}
+C {lab_pin.sym} 2980 300 0 0 {name=lMBN2g lab=PDB}
+C {lab_pin.sym} 3020 330 0 1 {name=lMBN2s lab=VSSA}
+C {lab_pin.sym} 3020 300 0 1 {name=lMBN2b lab=VSSA}
+T {BOOST is armed in power-down, so PDB gates it} 2980 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MBP2 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -170 0 1 {name=lMBP2d lab=BOOSTB}
+C {lab_pin.sym} 2980 -200 0 0 {name=lMBP2g lab=PDB}
+C {lab_pin.sym} 3020 -230 0 1 {name=lMBP2s lab=VDDA}
+C {lab_pin.sym} 3020 -200 0 1 {name=lMBP2b lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -200 0 0 {name=MBEP L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -170 0 1 {name=lMBEPd lab=BOOSTE}
+C {lab_pin.sym} 3180 -200 0 0 {name=lMBEPg lab=BOOSTB}
+C {lab_pin.sym} 3220 -230 0 1 {name=lMBEPs lab=VDDA}
+C {lab_pin.sym} 3220 -200 0 1 {name=lMBEPb lab=VDDA}
+T {BOOSTE for the NMOS switches} 3180 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MBEN L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 1 {name=lMBENd lab=BOOSTE}
+C {lab_pin.sym} 3180 300 0 0 {name=lMBENg lab=BOOSTB}
+C {lab_pin.sym} 3220 330 0 1 {name=lMBENs lab=VSSA}
+C {lab_pin.sym} 3220 300 0 1 {name=lMBENb lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 150 0 0 {name=MBSTOP L=1 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 120 0 1 {name=lMBSTOPd lab=VGN}
+C {lab_pin.sym} 3380 150 0 0 {name=lMBSTOPg lab=VGN}
+C {lab_pin.sym} 3420 180 0 1 {name=lMBSTOPs lab=NSTOP}
+C {lab_pin.sym} 3420 150 0 1 {name=lMBSTOPb lab=VSSA}
+T {takes the boost as VGN nears its level, so the line settles from below (13 mV short at tt, 36 at ss_cold, 13 over at ff_hot)} 3380 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 350 0 0 {name=MBSW L=0.5 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 320 0 1 {name=lMBSWd lab=NSTOP}
+C {lab_pin.sym} 3380 350 0 0 {name=lMBSWg lab=BOOSTE}
+C {lab_pin.sym} 3420 380 0 1 {name=lMBSWs lab=VSSA}
+C {lab_pin.sym} 3420 350 0 1 {name=lMBSWb lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 150 0 0 {name=MBVCP L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 120 0 1 {name=lMBVCPd lab=VCP}
+C {lab_pin.sym} 3580 150 0 0 {name=lMBVCPg lab=VGN}
+C {lab_pin.sym} 3620 180 0 1 {name=lMBVCPs lab=NVCP}
+C {lab_pin.sym} 3620 150 0 1 {name=lMBVCPb lab=VSSA}
+T {speeds VCP's first fall during the boost} 3580 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 350 0 0 {name=MSVCP L=0.5 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 320 0 1 {name=lMSVCPd lab=NVCP}
+C {lab_pin.sym} 3580 350 0 0 {name=lMSVCPg lab=BOOSTE}
+C {lab_pin.sym} 3620 380 0 1 {name=lMSVCPs lab=VSSA}
+C {lab_pin.sym} 3620 350 0 1 {name=lMSVCPb lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 150 0 0 {name=MBVCPF L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 120 0 1 {name=lMBVCPFd lab=VCPF}
+C {lab_pin.sym} 3780 150 0 0 {name=lMBVCPFg lab=VGN}
+C {lab_pin.sym} 3820 180 0 1 {name=lMBVCPFs lab=NVCPF}
+C {lab_pin.sym} 3820 150 0 1 {name=lMBVCPFb lab=VSSA}
+T {as for VCP} 3780 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 350 0 0 {name=MSVCPF L=0.5 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 320 0 1 {name=lMSVCPFd lab=NVCPF}
+C {lab_pin.sym} 3780 350 0 0 {name=lMSVCPFg lab=BOOSTE}
+C {lab_pin.sym} 3820 380 0 1 {name=lMSVCPFs lab=VSSA}
+C {lab_pin.sym} 3820 350 0 1 {name=lMSVCPFb lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -150 0 0 {name=MBVCN L=1 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -120 0 1 {name=lMBVCNd lab=VCN}
+C {lab_pin.sym} 3980 -150 0 0 {name=lMBVCNg lab=VCP}
+C {lab_pin.sym} 4020 -180 0 1 {name=lMBVCNs lab=PVCN}
+C {lab_pin.sym} 4020 -150 0 1 {name=lMBVCNb lab=VDDA}
+T {speeds VCN's first rise during the boost} 3980 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -350 0 0 {name=MSVCN L=0.5 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -320 0 1 {name=lMSVCNd lab=PVCN}
+C {lab_pin.sym} 3980 -350 0 0 {name=lMSVCNg lab=BOOSTB}
+C {lab_pin.sym} 4020 -380 0 1 {name=lMSVCNs lab=VDDA}
+C {lab_pin.sym} 4020 -350 0 1 {name=lMSVCNb lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -150 0 0 {name=MBVCNF L=1 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -120 0 1 {name=lMBVCNFd lab=VCNF}
+C {lab_pin.sym} 4180 -150 0 0 {name=lMBVCNFg lab=VCP}
+C {lab_pin.sym} 4220 -180 0 1 {name=lMBVCNFs lab=PVCNF}
+C {lab_pin.sym} 4220 -150 0 1 {name=lMBVCNFb lab=VDDA}
+T {as for VCN} 4180 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -350 0 0 {name=MSVCNF L=0.5 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -320 0 1 {name=lMSVCNFd lab=PVCNF}
+C {lab_pin.sym} 4180 -350 0 0 {name=lMSVCNFg lab=BOOSTB}
+C {lab_pin.sym} 4220 -380 0 1 {name=lMSVCNFs lab=VDDA}
+C {lab_pin.sym} 4220 -350 0 1 {name=lMSVCNFb lab=VDDA}

@@ -84,15 +84,15 @@ C {lab_pin.sym} -20 -600 0 0 {name=l38 lab=PDB}
 C {lab_pin.sym} 20 -630 0 0 {name=l39 lab=VDDA}
 C {lab_pin.sym} 20 -600 0 0 {name=l40 lab=VDDA}
 T {clamp, minimum size} 40 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -600 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -570 0 0 {name=l41 lab=drive}
-C {lab_pin.sym} 380 -600 0 0 {name=l42 lab=PDB}
-C {lab_pin.sym} 420 -630 0 0 {name=l43 lab=VDDA}
-C {lab_pin.sym} 420 -600 0 0 {name=l44 lab=VDDA}
-T {clamp turns the output off} 440 -620 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -630 0 0 {name=l41 lab=drive}
+C {lab_pin.sym} 380 -600 0 0 {name=l42 lab=PD}
+C {lab_pin.sym} 420 -570 0 0 {name=l43 lab=INP}
+C {lab_pin.sym} 420 -600 0 0 {name=l44 lab=VSSA}
+T {holds the output device's gate at VREF in power-down, near its working level. OUT then waits at VDDA and the buffer starts from above, so SNS_TOP never dips while the bias comes up. At VREF rather than VSSA, M12 stays off and no current flows through the input pair.} 440 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M10 L=1 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

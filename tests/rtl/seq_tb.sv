@@ -139,9 +139,10 @@ module seq_tb;
     end
   endtask
 
-  // PD must reach this within 3.5 cycles: integrator in reset, feedback off, BOOST low
+  // PD must reach this within 3.5 cycles: integrator in reset, feedback off, BOOST armed (the bias
+  // cell gates it with PDB)
   function automatic bit safe;
-    return rst_int === 1'b1 && fb_en === 1'b0 && fb_src === 1'b0 && boost === 1'b0;
+    return rst_int === 1'b1 && fb_en === 1'b0 && fb_src === 1'b0 && boost === 1'b1;
   endfunction
 
   task automatic power_down(input string where);
@@ -195,7 +196,9 @@ module seq_tb;
     @(negedge clk) #100 rst_n = 1'b1;
     boost_cycles = 0;
     repeat (40) @(negedge clk);
-    check(boost_cycles == 4, $sformatf("BOOST high %0d cycles after reset %s", boost_cycles, where));
+    // BOOST is armed through the synchroniser's two edges after the reset, then the hold's own
+    check(boost_cycles == dut.BOOST_CYCLES + 2,
+          $sformatf("BOOST high %0d cycles after reset %s", boost_cycles, where));
     check(rst_int && !done, $sformatf("no measurement without START after reset %s", where));
   endtask
 
@@ -210,7 +213,8 @@ module seq_tb;
 
     // wake-up without START
     wake(release_us);
-    check(boost_cycles == 4, $sformatf("BOOST high %0d cycles after PD falls", boost_cycles));
+    check(boost_cycles == dut.BOOST_CYCLES + 3,
+          $sformatf("BOOST high %0d cycles after PD falls", boost_cycles));
     check(release_us < 0, "the reset stays closed without START");
     check(!done, "DONE low after the wake-up");
 
@@ -308,14 +312,14 @@ module seq_tb;
     check(safe() && !done, "START in power-down starts nothing until PD falls");
     wake(release_us);
     $display("START in power-down: reset open %0.3f us after PD falls", release_us);
-    check(release_us >= 15.0 && release_us <= 18.0,
+    check(release_us >= dut.HOLD_CYCLES + 3.5 && release_us <= dut.HOLD_CYCLES + 4.5,
           $sformatf("reset open %0.3f us after PD falls", release_us));
     wait (done);
     #1 check(near(count, ideal_count(1'b0, -0.95e-6)),
              $sformatf("count %0d after START in power-down", count));
     check(done_rises == 1, "one measurement for START in power-down");
 
-    // START 6 us into the hold, DONE high before
+    // START 3 us into the hold, DONE high before
     pd = 1'b1;
     repeat (20) @(posedge clk);
     mode = 2'd0;
@@ -324,12 +328,12 @@ module seq_tb;
     done_rises = 0;
     @(posedge clk) #200 pd = 1'b0;
     fall = $realtime;
-    repeat (6) @(posedge clk);
-    #1 check(rst_int && boost, "START arrives in the hold");
+    repeat (3) @(posedge clk);
+    #1 check(rst_int && dut.state == dut.HOLD, "START arrives in the hold");
     raise_start;
     @(negedge rst_int) release_us = ($realtime - fall) / 1000.0;
     $display("START in the hold: reset open %0.3f us after PD falls", release_us);
-    check(release_us >= 15.0 && release_us <= 18.0,
+    check(release_us >= dut.HOLD_CYCLES + 3.5 && release_us <= dut.HOLD_CYCLES + 4.5,
           $sformatf("reset open %0.3f us after PD falls", release_us));
     wait (done);
     #1 check(cal == ideal_code(16.66e-6), $sformatf("CAL %0d after START in the hold", cal));
@@ -350,7 +354,8 @@ module seq_tb;
     @(negedge clk) start = 1'b0;
     repeat (5) @(posedge clk);
     pd = 1'b0;
-    @(posedge boost) #311;
+    repeat (3) @(posedge clk);
+    #311 check(boost && dut.state == dut.HOLD, "BOOST high in the hold before the reset");
     reset_during("in the hold");
     convert(2'd1, 1'b0, 8'd111, 10.0e-6);
 
