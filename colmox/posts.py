@@ -142,53 +142,68 @@ def cycle_means(time, values, start: float, cycles: int):
 # columns of the wake deck's wrdata line
 WAKE_COLUMNS = ["idac", "source", "sink", "top", "reset", "pd", "fb_en", "fb_src", "bit"]
 
+# decisions that a cycle's settled value is fitted on
+FOLLOWED_DECISIONS = 4
+
+# least variation of each decision apart from the others over the tail, in cycles
+LEAST_VARIATION = 2.0
+
 
 def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, tail_cycles=100,
                  converting_cycles=150) -> dict:
     """Time from PD falling to the first strobe that sees settled currents and an open reset.
 
     A decision is valid once every current into SNS_BOT is within 10 nA of its settled value and
-    SNS_TOP within 0.1 mV, and once the integrator's reset has opened. The converting channel
-    moves these with its own feedback pattern, so each is taken as a mean over every clock cycle
-    and compared with the mean of the tail cycles whose feedback state was the same in both halves
-    (the decision before the CLK fall and the one after it). A cycle whose pair of states never
-    occurs in the tail, such as one in the reset, is compared with the whole tail's mean.
-    Strobes fall on whole clock periods.
+    SNS_TOP within 0.1 mV, and once the integrator's reset has opened. Each is taken as a mean over
+    every clock cycle. The converting channel moves these means with its own feedback pattern, so
+    the settled value is fitted over the tail cycles by least squares: an intercept plus one
+    coefficient for each of the last four decisions, sinking against sourcing. Every cycle is then
+    compared with the fit at its own four decisions (the one taken at its CLK fall and the three
+    before). The forced source cycle counts as a source. A dumped decision in the reset never
+    occurs in the tail. It steers nothing into SNS_BOT and leaves each device's current as one of
+    the two states does, so a cycle that holds dumped decisions is compared with the range of the
+    fit over both values of each. Strobes fall on whole clock periods.
+
+    The run fails when the fit's residuals differ by more than the tolerance between the tail's
+    two halves, or when the tail does not determine every coefficient (see check_fit_determined).
     """
-    time, columns = bitstream.read_wrdata(run / "wake.data", WAKE_COLUMNS)
+    time, columns = read_wake(run)
     pd_fall = crossing(time, columns["pd"], 0.5 * columns["pd"].max(), rising=False)
     release = crossing(time, columns["reset"], 0.5 * columns["reset"].max(), rising=False,
                        after=pd_fall)
     check_fall_aligned(time, columns["bit"], "BIT")
     if (time[-1] - release) / CLOCK_PERIOD < converting_cycles:
         raise PostError(f"the run converts for fewer than {converting_cycles} cycles after the reset opens")
+    if tail_cycles < 2 * (FOLLOWED_DECISIONS + 1):
+        raise PostError(f"a tail of {tail_cycles} cycles is too short for the fit")
 
     first = np.ceil(pd_fall / CLOCK_PERIOD) * CLOCK_PERIOD
     cycles = int(np.floor((time[-1] - first) / CLOCK_PERIOD))
-    states = np.column_stack([
-        feedback_state_codes(time, columns, first + CLOCK_PERIOD / 4, cycles),
-        feedback_state_codes(time, columns, first + 3 * CLOCK_PERIOD / 4, cycles)])
-    tail_states = states[-tail_cycles:]
+    windows = decision_windows(time, columns, first, cycles)
+    tail_windows = windows[-tail_cycles:]
+    if np.any(tail_windows == 0):
+        raise PostError("the feedback is dumped within the tail")
+    sinking = (tail_windows == 2).astype(float)
+    check_fit_determined(sinking)
+    dumped = windows == 0
 
     settled_from = first
+    half = tail_cycles // 2
     for name, tolerance in (("idac", current_tolerance), ("source", current_tolerance),
                             ("sink", current_tolerance), ("top", voltage_tolerance)):
         means = cycle_means(time, columns[name], first, cycles)
         tail = means[-tail_cycles:]
-        halves_compared = 0
-        reference = np.full(cycles, tail.mean())
-        for pair in {tuple(row) for row in tail_states}:
-            in_tail = np.all(tail_states == pair, axis=1)
-            reference[np.all(states == pair, axis=1)] = tail[in_tail].mean()
-            early, late = in_tail[: tail_cycles // 2], in_tail[tail_cycles // 2:]
-            if early.sum() >= 5 and late.sum() >= 5:
-                halves_compared += 1
-                drift = tail[: tail_cycles // 2][early].mean() - tail[tail_cycles // 2:][late].mean()
-                if abs(drift) > tolerance:
-                    raise PostError(f"{name} has not settled by the end of the run")
-        if halves_compared == 0:
-            raise PostError("no feedback state recurs through the tail, so settling can't be judged")
-        off = np.abs(means - reference) > tolerance
+        coefficients = decision_fit(sinking, tail)
+        intercept, weights = coefficients[0], coefficients[1:]
+        residual = tail - intercept - sinking @ weights
+        if abs(residual[:half].mean() - residual[half:].mean()) > tolerance:
+            raise PostError(f"{name} has not settled by the end of the run")
+
+        # range of the fit over both values of every dumped decision
+        known = np.where(dumped, 0.0, windows == 2) @ weights + intercept
+        low = known + np.where(dumped, np.minimum(weights, 0.0), 0.0).sum(axis=1)
+        high = known + np.where(dumped, np.maximum(weights, 0.0), 0.0).sum(axis=1)
+        off = (means < low - tolerance) | (means > high + tolerance)
         if off.any():
             last = np.nonzero(off)[0][-1]
             settled_from = max(settled_from, first + (last + 1) * CLOCK_PERIOD)
@@ -201,6 +216,55 @@ def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, t
         "settled_us": (settled_from - pd_fall) / 1e-6,
         "release_us": (release - pd_fall) / 1e-6,
     }
+
+
+def read_wake(run: Path):
+    """Time and columns of the wake deck's wake.data."""
+    try:
+        time, columns = bitstream.read_wrdata(run / "wake.data", WAKE_COLUMNS)
+    except bitstream.BitstreamError as error:
+        raise PostError(str(error)) from None
+    if not all(np.all(np.isfinite(values)) for values in [time, *columns.values()]):
+        raise PostError("wake.data holds a value that is not a number")
+    return time, columns
+
+
+def decision_windows(time, columns, first: float, cycles: int):
+    """Feedback states of the last four decisions at each cycle from first, its own decision first.
+
+    A cycle runs from one CLK rise to the next. Its first half holds the decision taken at the
+    previous cycle's CLK fall and its second half the one taken at its own, so each decision is
+    read three quarters into the cycle that takes it.
+    """
+    # before the run starts np.interp holds the first sample, which is in power-down
+    back = FOLLOWED_DECISIONS - 1
+    states = feedback_state_codes(time, columns, first - (back - 0.75) * CLOCK_PERIOD, cycles + back)
+    return np.lib.stride_tricks.sliding_window_view(states, FOLLOWED_DECISIONS)[:, ::-1]
+
+
+def check_fit_determined(sinking) -> None:
+    """Fail unless the tail determines every weight of the fit.
+
+    A decision's variation apart from the others is what is left of its 0/1 sequence over the
+    tail once it is fitted on the other decisions and a constant, as a sum of squares in cycles.
+    It must be at least 2. A decision that never varies, or a pattern of period 3 that makes the
+    lagged decisions collinear, leaves 0.
+    """
+    design = np.column_stack([np.ones(len(sinking)), sinking])
+    for lag in range(sinking.shape[1]):
+        others = np.delete(design, lag + 1, axis=1)
+        column = design[:, lag + 1]
+        apart = column - others @ np.linalg.lstsq(others, column, rcond=None)[0]
+        if apart @ apart < LEAST_VARIATION:
+            decision = "the cycle's own decision" if lag == 0 else f"the decision {lag} back"
+            raise PostError(f"the tail does not determine the fit: {decision} varies apart from "
+                            f"the others over only {apart @ apart:.2g} cycles")
+
+
+def decision_fit(sinking, values):
+    """Least-squares intercept and one weight for each decision that sinks."""
+    design = np.column_stack([np.ones(len(sinking)), sinking])
+    return np.linalg.lstsq(design, values, rcond=None)[0]
 
 
 def feedback_state_codes(time, columns, start: float, cycles: int):

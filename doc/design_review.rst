@@ -182,8 +182,9 @@ Review of the first cut
      - serious
      - As case 11: each cycle is compared with the tail cycles that share its two feedback states,
        over the last 100 of at least 150 converting cycles, with the 10 nA and 0.1 mV tolerances.
-     - ``wake`` bench, row ``wakeup`` at every corner; ``tests/test_posts.py`` holds a 15 nA
-       settling error inside a 55 nA decision-following ripple and finds it.
+     - ``wake`` bench, row ``wakeup`` at every corner; ``tests/test_posts.py`` holds settling
+       errors of 15 nA and 0.15 mV of either sign inside patterns that follow up to four decisions
+       and finds them.
    * - 17
      - An agree bench with a bench current source and the IDAC off would not see the errors that
        follow the decision.
@@ -250,7 +251,8 @@ work, and the last column says so where nothing covers the case yet.
        post, which compares by the last two, reads 168 us with every current settled by 18 us.
      - moderate
      - The settled value fitted on the last four decisions by least squares, tolerances unchanged.
-     - Not built yet. The crossings record and ``signoff/pending`` hold the miss.
+     - Built in the wake post, and ``tests/test_posts.py`` reads that pattern as settled. The
+       crossings record has not been made again, so ``signoff/pending`` still holds the miss.
    * - 23
      - CI cost before the later work: 166 CPU-minutes and 29.6 minutes on 8 cores, most of it in
        the calib, channel and agree benches.

@@ -130,40 +130,56 @@ def test_idac_reversed_sweep_fails(tmp_path):
         posts.idac_figures(tmp_path)
 
 
+def decision_pattern(length=200, seed=2):
+    """Pseudo-random decisions from a fixed seed, 1 where the DAC sinks."""
+    return "".join(str(bit) for bit in np.random.default_rng(seed).integers(0, 2, length))
+
+
+PATTERN = decision_pattern()
+
+
 def write_wake_run(run, idac_at=12.3e-6, top_at=9.0e-6, release_at=22.5e-6, pd_at=5.0e-6,
-                   stop=200e-6, follow=None, settling=None, pattern="100"):
-    """A run folder as the wake deck leaves it. The feedback follows a repeating decision pattern
-    from the CLK fall after the forced source cycle; follow maps a cycle's pair of feedback states
-    (2 sink, 1 source, 0 dumped) to an offset of the IDAC current in that cycle, and settling is
-    (amplitude, end) of an error on the IDAC current that lasts until end."""
+                   stop=200e-6, follow=None, settling=None, pattern=PATTERN):
+    """A run folder as the wake deck leaves it. The feedback follows a decision pattern from the
+    CLK fall after the forced source cycle. follow maps a column to the offsets that the last
+    decisions add to a cycle's mean when they sink, the one taken at the cycle's own CLK fall
+    first, and a dumped decision adds half its offset. settling is (column, amplitude, end) of an
+    error that lasts from the column's step until end."""
     time = np.arange(0, stop, 5e-9)
     fall_index = np.floor((time - 0.5e-6) / 1e-6).astype(int)
     release_fall = int(round((release_at - 0.5e-6) / 1e-6))
-    decision = np.array([int(c) for c in pattern])[np.mod(fall_index, len(pattern))]
+    decisions = np.array([int(c) for c in pattern])
     fb_src = np.where(fall_index == release_fall, 1.8, 0.0)
     fb_en = np.where(fall_index > release_fall, 1.8, 0.0)
-    bit = 1.8 * decision
-    state = np.where(fb_src > 0, 1, np.where(fb_en > 0, np.where(bit > 0, 2, 1), 0))
+    bit = 1.8 * decisions[np.mod(fall_index, len(pattern))]
 
-    idac = np.where(time > idac_at, 15e-6, 0.0) + 50e-9 * np.sin(2 * np.pi * time / 1e-6)
-    if follow:
-        cycle = np.floor(time / 1e-6).astype(int)
-        state_at = lambda t: np.interp(t, time, state).round().astype(int)
-        for k in np.unique(cycle):
-            inside = cycle == k
-            pair = (state_at(k * 1e-6 + 0.25e-6), state_at(k * 1e-6 + 0.75e-6))
-            idac[inside] += follow.get(pair, 0.0)
+    steps = {"idac": idac_at, "source": 8e-6, "sink": 7e-6, "top": top_at}
+    values = {
+        "idac": np.where(time > idac_at, 15e-6, 0.0) + 50e-9 * np.sin(2 * np.pi * time / 1e-6),
+        "source": np.where(time > 8e-6, 2e-6, 0.0),
+        "sink": np.where(time > 7e-6, 2e-6, 0.0),
+        "top": np.where(time > top_at, 1.0466, 0.9) + 1e-3 * np.sin(2 * np.pi * time / 1e-6),
+    }
+
+    # Cycle k holds the decision of CLK fall k - 1 in its first half and that of fall k in its second.
+    cycle = np.floor(time / 1e-6).astype(int)
+    fall = np.arange(-8, cycle.max() + 1)
+    state = np.where(fall == release_fall, 1,
+                     np.where(fall > release_fall, 1 + decisions[np.mod(fall, len(pattern))], 0))
+    sinking = np.array([0.5, 0.0, 1.0])[state]
+    for name, offsets in (follow or {}).items():
+        for lag, offset in enumerate(offsets):
+            values[name] += offset * sinking[cycle - lag - fall[0]]
     if settling:
-        amplitude, until = settling
-        idac += np.where((time > idac_at) & (time < until), amplitude, 0.0)
-    source = np.where(time > 8e-6, 2e-6, 0.0)
-    sink = np.where(time > 7e-6, 2e-6, 0.0)
-    top = np.where(time > top_at, 1.0466, 0.9) + 1e-3 * np.sin(2 * np.pi * time / 1e-6)
+        name, amplitude, until = settling
+        values[name] += np.where((time > steps[name]) & (time < until), amplitude, 0.0)
+
     reset = np.where((time > pd_at) & (time > release_at), 0.0, 1.8)
     pd = np.where(time < pd_at, 1.8, 0.0)
     columns = []
-    for values in (idac, source, sink, top, reset, pd, fb_en, fb_src, bit):
-        columns += [time, values]
+    for trace in (values["idac"], values["source"], values["sink"], values["top"], reset, pd, fb_en,
+                  fb_src, bit):
+        columns += [time, trace]
     np.savetxt(run / "wake.data", np.column_stack(columns))
 
 
@@ -183,26 +199,51 @@ def test_wake_waits_for_the_last_current_in_either_order(tmp_path):
     assert late_idac["wakeup_us"] == late_top["wakeup_us"] == pytest.approx(27.0, abs=0.01)
 
 
-FOLLOW = {(1, 1): 25e-9, (1, 2): -30e-9, (2, 1): 15e-9, (0, 1): -5e-9}
+# SNS_TOP following three decisions, as at ff, 85 C and 1.62 V
+TOP_FOLLOW = {"top": (-1.44e-3, 1.18e-3, 0.21e-3)}
+
+# Every weight is over twice the 10 nA, so a window shifted by one decision either way leaves more
+# than the tolerance unexplained.
+IDAC_FOLLOW = {"idac": (-45e-9, 35e-9, 25e-9, -25e-9)}
 
 
-def test_wake_ignores_the_decision_following_ripple(tmp_path):
-    write_wake_run(tmp_path, follow=FOLLOW)
-    assert posts.wake_figures(tmp_path)["wakeup_us"] == pytest.approx(18.0, abs=0.01)
+@pytest.mark.parametrize("follow", [TOP_FOLLOW, IDAC_FOLLOW, {**TOP_FOLLOW, **IDAC_FOLLOW}])
+def test_wake_reads_a_decision_following_pattern_as_settled(tmp_path, follow):
+    write_wake_run(tmp_path, follow=follow)
+    result = posts.wake_figures(tmp_path)
+    assert result["settled_us"] == pytest.approx(8.0, abs=0.01)
+    assert result["wakeup_us"] == pytest.approx(18.0, abs=0.01)
 
 
-def test_wake_sees_a_settling_error_inside_the_ripple(tmp_path):
-    # 15 nA is inside the ripple's 55 nA span but outside 10 nA of each state's own mean
-    write_wake_run(tmp_path, follow=FOLLOW, settling=(15e-9, 41.0e-6))
+@pytest.mark.parametrize("name, error", [
+    ("idac", 15e-9), ("idac", -15e-9), ("sink", 15e-9), ("source", -15e-9),
+    ("top", 0.15e-3), ("top", -0.15e-3),
+])
+def test_wake_sees_a_settling_error_inside_the_pattern(tmp_path, name, error):
+    write_wake_run(tmp_path, follow={**TOP_FOLLOW, **IDAC_FOLLOW}, settling=(name, error, 41.0e-6))
     result = posts.wake_figures(tmp_path)
     assert result["settled_us"] == pytest.approx(36.0, abs=0.01)
     assert result["wakeup_us"] == pytest.approx(37.0, abs=0.01)
-    write_wake_run(tmp_path, follow=FOLLOW, settling=(-15e-9, 41.0e-6))
-    assert posts.wake_figures(tmp_path)["wakeup_us"] == pytest.approx(37.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name, error", [
+    ("idac", 7e-9), ("idac", -7e-9), ("top", 0.07e-3), ("top", -0.07e-3),
+])
+def test_wake_passes_an_error_within_the_tolerance(tmp_path, name, error):
+    write_wake_run(tmp_path, follow={**TOP_FOLLOW, **IDAC_FOLLOW}, settling=(name, error, 41.0e-6))
+    assert posts.wake_figures(tmp_path)["wakeup_us"] == pytest.approx(18.0, abs=0.01)
+
+
+@pytest.mark.parametrize("error, wakeup", [(1e-3, 19.0), (-1e-3, 19.0), (0.5e-3, 18.0)])
+def test_wake_compares_dumped_decisions_with_the_range_of_the_fit(tmp_path, error, wakeup):
+    # The cycle from 22 to 23 us holds the forced source and three dumped decisions, and the fit
+    # ranges from 0 to 1.39 mV over them, against the 0.695 mV that the run holds there.
+    write_wake_run(tmp_path, follow=TOP_FOLLOW, settling=("top", error, 23.0e-6))
+    assert posts.wake_figures(tmp_path)["wakeup_us"] == pytest.approx(wakeup, abs=0.01)
 
 
 def test_wake_never_settled_fails(tmp_path):
-    write_wake_run(tmp_path, settling=(40e-9, 150.5e-6))
+    write_wake_run(tmp_path, follow=IDAC_FOLLOW, settling=("idac", 40e-9, 150.5e-6))
     with pytest.raises(posts.PostError, match="not settled"):
         posts.wake_figures(tmp_path)
 
@@ -213,18 +254,43 @@ def test_wake_run_too_short_fails(tmp_path):
         posts.wake_figures(tmp_path)
 
 
-def test_wake_without_a_recurring_state_fails(tmp_path):
-    # the tail's first half only sinks and its second half only sources
-    write_wake_run(tmp_path, pattern="1" * 149 + "0" * 51)
-    with pytest.raises(posts.PostError, match="recurs"):
+@pytest.mark.parametrize("pattern", ["100", "1", "1" * 149 + "0" * 51])
+def test_wake_with_an_undetermined_fit_fails(tmp_path, pattern):
+    # "100" makes the lagged decisions collinear, "1" never varies, and the step changes once
+    write_wake_run(tmp_path, pattern=pattern)
+    with pytest.raises(posts.PostError, match="does not determine"):
         posts.wake_figures(tmp_path)
+
+
+def test_wake_with_too_short_a_tail_fails(tmp_path):
+    write_wake_run(tmp_path)
+    with pytest.raises(posts.PostError, match="too short"):
+        posts.wake_figures(tmp_path, tail_cycles=8)
+
+
+def test_wake_with_a_tail_reaching_into_the_reset_fails(tmp_path):
+    write_wake_run(tmp_path)
+    with pytest.raises(posts.PostError, match="dumped within the tail"):
+        posts.wake_figures(tmp_path, tail_cycles=180)
 
 
 def test_wake_with_missing_column_fails(tmp_path):
     write_wake_run(tmp_path)
     data = np.loadtxt(tmp_path / "wake.data")
     np.savetxt(tmp_path / "wake.data", data[:, :16])
-    with pytest.raises(BitstreamError, match="columns"):
+    with pytest.raises(posts.PostError, match="columns"):
+        posts.wake_figures(tmp_path)
+
+
+@pytest.mark.parametrize("field, message", [("1.0466x", "unreadable"), ("nan", "not a number")])
+def test_wake_with_garbled_data_fails(tmp_path, field, message):
+    write_wake_run(tmp_path)
+    lines = (tmp_path / "wake.data").read_text().splitlines()
+    fields = lines[20000].split()
+    fields[7] = field
+    lines[20000] = " ".join(fields)
+    (tmp_path / "wake.data").write_text("\n".join(lines) + "\n")
+    with pytest.raises(posts.PostError, match=message):
         posts.wake_figures(tmp_path)
 
 
