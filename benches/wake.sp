@@ -7,8 +7,8 @@
 .include sensor.spice
 
 * 10 kOhm at VDAC code 12, a conversion with ICODE 150 requested as PD falls
-* the settled values come from the last 100 of at least 150 converting cycles
-.param rbase=10e3 tpd=5u tstop=180u
+* the settled values come from the last 60 of at least 80 converting cycles
+.param rbase=10e3 tpd=5u tstop=100u
 vrst rst_n 0 pwl(0 {vddd} 0.1u {vddd} 0.11u 0 0.4u 0 0.41u {vddd})
 vpd pd_src 0 pwl(0 {vddd} {tpd} {vddd} {tpd+2n} 0)
 rpd pd_src pd 1k

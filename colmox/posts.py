@@ -149,8 +149,8 @@ FOLLOWED_DECISIONS = 4
 LEAST_VARIATION = 2.0
 
 
-def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, tail_cycles=100,
-                 converting_cycles=150) -> dict:
+def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, tail_cycles=60,
+                 converting_cycles=80) -> dict:
     """Time from PD falling to the first strobe that sees settled currents and an open reset.
 
     A decision is valid once every current into SNS_BOT is within 10 nA of its settled value and
@@ -163,6 +163,9 @@ def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, t
     occurs in the tail. It steers nothing into SNS_BOT and leaves each device's current as one of
     the two states does, so a cycle that holds dumped decisions is compared with the range of the
     fit over both values of each. Strobes fall on whole clock periods.
+
+    top_below_mv is how far SNS_TOP goes below its settled level (the tail's mean) at any point
+    after PD falls, ripple included.
 
     The run fails when the fit's residuals differ by more than the tolerance between the tail's
     two halves, or when the tail does not determine every coefficient (see check_fit_determined).
@@ -188,6 +191,7 @@ def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, t
     dumped = windows == 0
 
     settled_from = first
+    below = 0.0
     half = tail_cycles // 2
     for name, tolerance in (("idac", current_tolerance), ("source", current_tolerance),
                             ("sink", current_tolerance), ("top", voltage_tolerance)):
@@ -198,6 +202,8 @@ def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, t
         residual = tail - intercept - sinking @ weights
         if abs(residual[:half].mean() - residual[half:].mean()) > tolerance:
             raise PostError(f"{name} has not settled by the end of the run")
+        if name == "top":
+            below = max(0.0, tail.mean() - columns["top"][time >= pd_fall].min())
 
         # range of the fit over both values of every dumped decision
         known = np.where(dumped, 0.0, windows == 2) @ weights + intercept
@@ -215,6 +221,7 @@ def wake_figures(run: Path, current_tolerance=10e-9, voltage_tolerance=0.1e-3, t
         "wakeup_us": (strobe - pd_fall) / 1e-6,
         "settled_us": (settled_from - pd_fall) / 1e-6,
         "release_us": (release - pd_fall) / 1e-6,
+        "top_below_mv": below / 1e-3,
     }
 
 

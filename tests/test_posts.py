@@ -139,7 +139,7 @@ PATTERN = decision_pattern()
 
 
 def write_wake_run(run, idac_at=12.3e-6, top_at=9.0e-6, release_at=22.5e-6, pd_at=5.0e-6,
-                   stop=200e-6, follow=None, settling=None, pattern=PATTERN):
+                   stop=200e-6, follow=None, settling=None, pattern=PATTERN, top_before=0.9):
     """A run folder as the wake deck leaves it. The feedback follows a decision pattern from the
     CLK fall after the forced source cycle. follow maps a column to the offsets that the last
     decisions add to a cycle's mean when they sink, the one taken at the cycle's own CLK fall
@@ -158,7 +158,7 @@ def write_wake_run(run, idac_at=12.3e-6, top_at=9.0e-6, release_at=22.5e-6, pd_a
         "idac": np.where(time > idac_at, 15e-6, 0.0) + 50e-9 * np.sin(2 * np.pi * time / 1e-6),
         "source": np.where(time > 8e-6, 2e-6, 0.0),
         "sink": np.where(time > 7e-6, 2e-6, 0.0),
-        "top": np.where(time > top_at, 1.0466, 0.9) + 1e-3 * np.sin(2 * np.pi * time / 1e-6),
+        "top": np.where(time > top_at, 1.0466, top_before) + 1e-3 * np.sin(2 * np.pi * time / 1e-6),
     }
 
     # Cycle k holds the decision of CLK fall k - 1 in its first half and that of fall k in its second.
@@ -181,6 +181,15 @@ def write_wake_run(run, idac_at=12.3e-6, top_at=9.0e-6, release_at=22.5e-6, pd_a
                   fb_src, bit):
         columns += [time, trace]
     np.savetxt(run / "wake.data", np.column_stack(columns))
+
+
+def test_wake_top_below_its_level_on_the_way_up(tmp_path):
+    write_wake_run(tmp_path, top_before=0.9)
+    assert posts.wake_figures(tmp_path)["top_below_mv"] == pytest.approx(147.6, abs=0.1)
+    write_wake_run(tmp_path, top_before=1.8)
+    assert posts.wake_figures(tmp_path)["top_below_mv"] == pytest.approx(1.0, abs=0.05)
+    write_wake_run(tmp_path, top_before=1.0366)
+    assert posts.wake_figures(tmp_path)["top_below_mv"] == pytest.approx(11.0, abs=0.05)
 
 
 def test_wake_waits_for_the_reset(tmp_path):
@@ -243,14 +252,14 @@ def test_wake_compares_dumped_decisions_with_the_range_of_the_fit(tmp_path, erro
 
 
 def test_wake_never_settled_fails(tmp_path):
-    write_wake_run(tmp_path, follow=IDAC_FOLLOW, settling=("idac", 40e-9, 150.5e-6))
+    write_wake_run(tmp_path, follow=IDAC_FOLLOW, settling=("idac", 40e-9, 170.5e-6))
     with pytest.raises(posts.PostError, match="not settled"):
         posts.wake_figures(tmp_path)
 
 
 def test_wake_run_too_short_fails(tmp_path):
-    write_wake_run(tmp_path, stop=160e-6)
-    with pytest.raises(posts.PostError, match="150 cycles"):
+    write_wake_run(tmp_path, stop=100e-6)
+    with pytest.raises(posts.PostError, match="80 cycles"):
         posts.wake_figures(tmp_path)
 
 
