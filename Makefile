@@ -90,8 +90,9 @@ run: setup all
 flow:
 	signoff sim signoff/colmox.toml flow --corner tt
 
-# Records kept outside CI: calibration and count over 20 mismatch samples, and each block's
-# shortest bench at the crossings of the specification's ranges
+# Records kept outside CI: calibration, count, feedback DAC and the model over 20 mismatch samples
+# and the channel over five, and each block's shortest bench at the crossings of the
+# specification's ranges
 mismatch: setup all
 	python3 -m colmox.records mismatch
 

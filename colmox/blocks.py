@@ -40,6 +40,10 @@ FOLLOW_ICODE = 150
 FOLLOW_CYCLES = 80
 FOLLOW_SETTLE = 20
 
+# The comparator deck ramps INT from VREF - 4 mV to VREF + 4 mV and back, and looks for the first
+# flip only after 5 us. A flip outside what is left gives a figure that is no offset, so it fails.
+COMPARATOR_SPAN = (-3.5e-3, 4e-3)
+
 
 class BlockError(RuntimeError):
     pass
@@ -160,6 +164,17 @@ def noise_density(path: Path):
     return column["frequency"], column["inoise_spectrum"]
 
 
+def comparator_offset(found: dict) -> float:
+    """The offset, where both of the comparator's flips lie inside its deck's ramp."""
+    offset, hysteresis = need(found, "comparator_offset_v", "hysteresis_v")
+    low, high = COMPARATOR_SPAN
+    if not all(low < offset + side * hysteresis / 2 < high for side in (-1, 1)):
+        raise BlockError(f"comparator offset {1e3 * offset:.3g} mV with {1e3 * hysteresis:.3g} mV "
+                         f"of hysteresis puts a flip outside the ramp's {1e3 * low:g} to "
+                         f"{1e3 * high:g} mV about VREF")
+    return offset
+
+
 def parameters(folder: Path, header: Path, netlist: Path, corner: str, jobs: int = None) -> dict:
     """Run every block deck at one corner, at most jobs at a time, and gather the model's
     parameter file."""
@@ -172,7 +187,7 @@ def parameters(folder: Path, header: Path, netlist: Path, corner: str, jobs: int
 
     source_ua, sink_ua, leakage_na = need(found["fbdac"], "source_ua", "sink_ua", "leakage_na")
     gain, gm, c_int = need(found["ac"], "ota_gain", "ota_gm_s", "c_int_f")
-    offset, = need(found["cmp"], "comparator_offset_v")
+    offset = comparator_offset(found["cmp"])
     thermometer = read_print(folder / "dc" / "idac_thermometer.txt", 15)
     binary = read_print(folder / "dc" / "idac_binary.txt", 4)
     vdac = read_print(folder / "dc" / "vdac.txt", 32)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from colmox import blocks
+from colmox.posts import PostError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -146,3 +147,21 @@ def test_parameter_figures_in_the_report_units():
     assert found["idac_follow_na"] == pytest.approx(-1.4)
     assert found["idac_code150_ua"] == pytest.approx(15.0)
     assert found["vdac12_v"] == pytest.approx(values["vdac_v"][12])
+
+
+@pytest.mark.parametrize("offset, hysteresis", [(1.2e-3, 0.1e-3), (-3.2e-3, 0.2e-3), (3.9e-3, 0.1e-3)])
+def test_comparator_offset_inside_the_ramp(offset, hysteresis):
+    found = {"comparator_offset_v": offset, "hysteresis_v": hysteresis}
+    assert blocks.comparator_offset(found) == offset
+
+
+# A flip past either end of the ramp, as a mismatch sample gave (4 mV with 15.1 mV of hysteresis)
+@pytest.mark.parametrize("offset, hysteresis", [(4e-3, 15.1e-3), (-3.8e-3, 0.1e-3), (3.9e-3, 0.4e-3)])
+def test_comparator_offset_outside_the_ramp_fails(offset, hysteresis):
+    with pytest.raises(blocks.BlockError, match="outside the ramp"):
+        blocks.comparator_offset({"comparator_offset_v": offset, "hysteresis_v": hysteresis})
+
+
+def test_comparator_offset_needs_the_hysteresis():
+    with pytest.raises(PostError):
+        blocks.comparator_offset({"comparator_offset_v": 1e-3})
