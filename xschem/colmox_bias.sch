@@ -68,30 +68,30 @@ C {lab_pin.sym} 780 350 0 0 {name=lMUNITNg lab=NA}
 C {lab_pin.sym} 820 380 0 1 {name=lMUNITNs lab=VSSA}
 C {lab_pin.sym} 820 350 0 1 {name=lMUNITNb lab=VSSA}
 T {5 units at 0.5 uA: Vgs equals VGN} 780 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MCOPYN L=9.92 W=0.62 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MCOPYN L=9.92 W=0.62 nf=1 mult=80 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 320 0 1 {name=lMCOPYNd lab=Z}
 C {lab_pin.sym} 980 350 0 0 {name=lMCOPYNg lab=VGN}
 C {lab_pin.sym} 1020 380 0 1 {name=lMCOPYNs lab=VSSA}
 C {lab_pin.sym} 1020 350 0 1 {name=lMCOPYNb lab=VSSA}
-T {10 units: 1 uA. Every copy of VGN is the array's single finger, repeated with mult: the kit's models give a many-finger device up to 20 % more current than its single fingers at the corners. mult shares one mismatch draw, which overstates the copies' mismatch} 980 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MCASN L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {80 units: 8 uA, so this copy adds 0.3 % to the fbdac source's spread. Every copy of VGN is the array's single finger, repeated with mult: the kit's models give a many-finger device up to 20 % more current than its single fingers at the corners. mult shares one mismatch draw, which the kit scales down by the square root of mult} 980 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MCASN L=0.5 W=32 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=lMCASNd lab=VGP}
 C {lab_pin.sym} 980 150 0 0 {name=lMCASNg lab=VCN}
 C {lab_pin.sym} 1020 180 0 1 {name=lMCASNs lab=Z}
 C {lab_pin.sym} 1020 150 0 1 {name=lMCASNb lab=VSSA}
-T {keeps MCOPYN's drain at VGN} 980 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=MCASP L=0.5 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+T {keeps MCOPYN's drain at VGN, at MREPN's density} 980 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=MCASP L=0.5 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -120 0 1 {name=lMCASPd lab=VGP}
 C {lab_pin.sym} 980 -150 0 0 {name=lMCASPg lab=VCP}
 C {lab_pin.sym} 1020 -180 0 1 {name=lMCASPs lab=Y}
 C {lab_pin.sym} 1020 -150 0 1 {name=lMCASPb lab=VDDA}
 T {steering replica at the fbdac's density} 980 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MMIRP L=4 W=16 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MMIRP L=20 W=30 nf=8 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -270 0 1 {name=lMMIRPd lab=Y}
 C {lab_pin.sym} 980 -300 0 0 {name=lMMIRPg lab=VGP}
 C {lab_pin.sym} 1020 -330 0 1 {name=lMMIRPs lab=VDDA}
 C {lab_pin.sym} 1020 -300 0 1 {name=lMMIRPb lab=VDDA}
-T {half of the fbdac source, low Vt for headroom at 1.62 V} 980 -390 0 0 0.2 0.2 {}
+T {four fbdac sources: 8 uA at 0.26 V overdrive (tt), low Vt for headroom at 1.62 V. The pair's mismatch is about 0.4 %, for 15 pF on VGP} 980 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MCLN L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=lMCLNd lab=VCN}
 C {lab_pin.sym} 1180 300 0 0 {name=lMCLNg lab=PD}

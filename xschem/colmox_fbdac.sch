@@ -14,18 +14,18 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=SNK_OUT}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=SNK_DUMP}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=OUT}
 T {Each current is steered by a pair that doubles as its cascode. The on gate sits at a bias level, so the common node (XP, XN) holds still whichever way the current goes.} -400 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MSRC L=4 W=32 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MSRC L=20 W=30 nf=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=lMSRCd lab=XP}
 C {lab_pin.sym} -20 -200 0 0 {name=lMSRCg lab=VGP}
 C {lab_pin.sym} 20 -230 0 1 {name=lMSRCs lab=VDDA}
 C {lab_pin.sym} 20 -200 0 1 {name=lMSRCb lab=VDDA}
-T {2 uA, twice the bias mirror, same fingers} -20 -290 0 0 0.2 0.2 {}
+T {2 uA: 8 of the bias mirror's 32 fingers. The lvt Vth mismatch is nearly twice pfet_01v8's, so matching comes from strong inversion (0.26 V overdrive at tt, 0.21 V at ss_cold) at L = 20 um, the longest lvt bin} -20 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPO L=0.5 W=8 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=lMPOd lab=OUT}
 C {lab_pin.sym} 180 -200 0 0 {name=lMPOg lab=SRC_OUT}
 C {lab_pin.sym} 220 -230 0 1 {name=lMPOs lab=XP}
 C {lab_pin.sym} 220 -200 0 1 {name=lMPOb lab=VDDA}
-T {twice the bias replica, equal density} 180 -290 0 0 0.2 0.2 {}
+T {a quarter of the bias replica, equal density} 180 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MPD L=0.5 W=8 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=lMPDd lab=VSSA}
 C {lab_pin.sym} 380 -200 0 0 {name=lMPDg lab=SRC_DUMP}

@@ -17,5 +17,6 @@ side changed.
 
 **Fix.** Every copy of VGN in the bias cell and the feedback DAC's sink is the array's single
 finger, repeated with `mult` as the array repeats it. `mult` shares one mismatch draw among the
-copies of a device, which overstates their mismatch; drawing those copies next to the array
-will give each finger its own.
+copies of a device, and the kit divides that draw by the square root of `mult`, so the device
+spreads as much as the mean of that many independent fingers; drawing those copies next to the
+array will give each finger its own.

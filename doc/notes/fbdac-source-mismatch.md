@@ -1,0 +1,86 @@
+# Feedback DAC source spread by 2.2 % over mismatch
+
+**Failed.** Over the fbdac bench's 20 fixed-seed mismatch samples at tt, the feedback DAC's
+source read 1.9194 to 2.0955 uA (sigma 2.2 %), against 1.96 to 2.04 uA for every sample
+(transistors, schematic with the IDAC array extracted, `signoff sim signoff/colmox.toml fbdac
+--samples 20` on commit 947e0d3). The count bench had read 1.8858 to 2.1087 uA in the record
+"Calibration and count over mismatch" (commit d0382d8, same netlists).
+
+**Cause.** The source chain was a 10-finger copy of VGN at 1 uA, a cascoded low-Vt PMOS diode
+(W 16, L 4) and the source (W 32, L 4), both PMOS in moderate inversion at 0.10 V overdrive and a
+gm/Id of 13 at tt. The kit draws one Vth offset for each device with sigma A / sqrt(W L mult), with W
+the total width, so nf does not count and a `mult` device spreads as the mean of that many
+fingers. In the continuous models that signoff includes, A is 10.89 mV um for pfet_01v8_lvt,
+5.856 for pfet_01v8 and 3.356 for nfet_01v8, and the nfet's draw is further multiplied by a
+geometry factor (1.37 for the unit finger). The per-bin models in the kit's ngspice directory give the lvt
+device 13.89 mV um, which these benches do not use. The small lvt pair thus gave about 2.2 % and
+the copy 0.8 %.
+
+pfet_01v8 would nearly halve the slope, but its threshold near 1 V at ss_cold pulls VGP below
+the NMOS cascode (note "Feedback source 0.9 % low at ss_cold, 0.8 % low at ff_hot"), so the pair
+stays low-Vt and gets its matching from strong inversion and a longer channel instead.
+
+**Fix.** Sizes only; no device was added, so every sample keeps the draws it had before.
+
+| device | before | after | at tt |
+|---|---|---|---|
+| MCOPYN (copy of VGN) | 10 unit fingers, 1 uA | 80 unit fingers, 8 uA | 0.29 % |
+| MCASN | W 4, L 0.5 | W 32, L 0.5 (MREPN's density) | |
+| MCASP | W 4, L 0.5 | W 32, L 0.5 (MPO's density) | |
+| MMIRP | lvt W 16, L 4, nf 4 | lvt W 30, L 20, nf 8, mult 4 (32 fingers) | 0.26 V overdrive |
+| MSRC | lvt W 32, L 4, nf 8 | lvt W 30, L 20, nf 8 (8 fingers) | 0.26 V overdrive, gm/Id 7.6 |
+
+The pair's offset comes to about 0.38 % and the chain's own part to 0.48 %. L = 20 um is the
+longest lvt bin, and a longer channel at the same current would be the only way to add area
+without lowering the overdrive. The operating point at ss_cold (1.62 V, -40 C) is:
+
+| device | overdrive | Vds | Vdsat |
+|---|---|---|---|
+| MSRC | 0.207 V | 0.294 V | 0.166 V |
+| MPO | weak inversion | 0.426 V | 0.067 V |
+| MMIRP | 0.207 V | 0.291 V | 0.166 V |
+| MCASN | weak inversion | 0.071 V | 0.044 V |
+
+MCASN keeps only 71 mV at ss_cold (221 mV before), because VGP now sits 0.15 V lower. MCOPYN's
+drain still reads 0.674 V (0.670 V before), and the unit finger's current moves by less than
+0.3 % between 0.67 and 0.47 V of drain (DC deck of the unit finger at ss_cold), so the source
+holds at ss_cold.
+
+The gate capacitance on VGP grows from 0.63 pF (0.21 pF in MMIRP, 0.42 pF in MSRC, at tt) to
+14.5 pF (11.6 and 2.9 pF). It is charged by 8 uA in place of 1 uA, so VGP slews its 0.71 V from
+VDDA in about 1.3 us at tt. VGN carries 70 more unit gates, about 2.2 pF. The wake bench still
+reads 19.999 us to the first valid decision at tt, ss_cold and ff_hot, with every current settled
+by 18.999 us and the reset opening at 17.501 to 17.502 us.
+
+## Results
+
+Transistors, schematic with the IDAC array extracted, `signoff sim` on this change:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| source (fbdac) | 2.0011 uA | 1.9980 uA | 2.0016 uA |
+| sink (fbdac) | 1.9999 uA | 1.9975 uA | 2.0001 uA |
+| ones (count) | 192 | 191 | 192 |
+| analog supply (supply) | 42.34 uA | | |
+| power-down current (pdown) | | | 0.0059 uA |
+
+Over the fbdac bench's 20 samples at tt the source reads 1.9703 to 2.0282 uA (sigma 0.83 %).
+Its own part, the source less the part that follows VGN (VGN's shift in each sample times the
+unit finger's gm/Id of 13.9, from each sample's operating point), spreads by 0.50 % (2.10 %
+before). The reference's part spreads by
+0.68 %, from -1.42 to +1.29 %.
+
+The count bench with `--samples 20` at tt, which draws its own offsets, reads 191 to 193 ones
+(190 to 194 before), the source 1.9568 to 2.0260 uA (sigma 0.98 %) and the sink 1.9634 to
+2.0198 uA.
+
+## Sink
+
+The sink is unchanged and reads 1.9551 to 2.0329 uA (sigma 1.07 %) over the same samples, with
+samples 12 and 14 below 1.96 uA. From the kit's slopes, its 20 fingers give about 0.58 % of
+their own (0.80 % in these samples) and the reference's 10 diode fingers about 0.81 %, so 2 % is
+near two sigma. A mirror stage fed from a
+larger copy could bring the sink's own part from about 0.58 % to about 0.45 %, for more supply
+current and another gate line, but the reference's part would stay. That part is common to the
+IDAC and both DACs and cancels in a reading. The row fbdac_sink_samples stays unmet and is listed
+as pending.
