@@ -40,9 +40,9 @@ FOLLOW_ICODE = 150
 FOLLOW_CYCLES = 80
 FOLLOW_SETTLE = 20
 
-# The comparator deck ramps INT from VREF - 4 mV to VREF + 4 mV and back, and looks for the first
-# flip only after 5 us. A flip outside what is left gives a figure that is no offset, so it fails.
-COMPARATOR_SPAN = (-3.5e-3, 4e-3)
+# The comparator deck's coarse ramp spans VREF - 22 mV to VREF + 22 mV. Its measures fail on a
+# flip that the ramp misses, and a flip read outside the span fails here as well.
+COMPARATOR_SPAN = (-22e-3, 22e-3)
 
 
 class BlockError(RuntimeError):
@@ -165,7 +165,7 @@ def noise_density(path: Path):
 
 
 def comparator_offset(found: dict) -> float:
-    """The offset, where both of the comparator's flips lie inside its deck's ramp."""
+    """The offset, where both of the comparator's flips lie inside its deck's coarse ramp."""
     offset, hysteresis = need(found, "comparator_offset_v", "hysteresis_v")
     low, high = COMPARATOR_SPAN
     if not all(low < offset + side * hysteresis / 2 < high for side in (-1, 1)):

@@ -149,14 +149,18 @@ def test_parameter_figures_in_the_report_units():
     assert found["vdac12_v"] == pytest.approx(values["vdac_v"][12])
 
 
-@pytest.mark.parametrize("offset, hysteresis", [(1.2e-3, 0.1e-3), (-3.2e-3, 0.2e-3), (3.9e-3, 0.1e-3)])
+# The coarse ramp spans 22 mV either side of VREF, and each flip sits half the hysteresis from the
+# offset
+@pytest.mark.parametrize("offset, hysteresis", [
+    (5.0e-3, 0.06e-3), (-4.0e-3, 0.06e-3), (21.5e-3, 0.8e-3), (-21.5e-3, -0.8e-3), (0.0, 43e-3)])
 def test_comparator_offset_inside_the_ramp(offset, hysteresis):
     found = {"comparator_offset_v": offset, "hysteresis_v": hysteresis}
     assert blocks.comparator_offset(found) == offset
 
 
-# A flip past either end of the ramp, as a mismatch sample gave (4 mV with 15.1 mV of hysteresis)
-@pytest.mark.parametrize("offset, hysteresis", [(4e-3, 15.1e-3), (-3.8e-3, 0.1e-3), (3.9e-3, 0.4e-3)])
+@pytest.mark.parametrize("offset, hysteresis", [
+    (22.1e-3, 0.0), (-22.1e-3, 0.0), (-21.5e-3, 1.2e-3), (21.5e-3, -1.2e-3), (4e-3, 40e-3),
+    (-4e-3, -40e-3), (float("nan"), 0.1e-3), (1e-3, float("nan"))])
 def test_comparator_offset_outside_the_ramp_fails(offset, hysteresis):
     with pytest.raises(blocks.BlockError, match="outside the ramp"):
         blocks.comparator_offset({"comparator_offset_v": offset, "hysteresis_v": hysteresis})
