@@ -117,11 +117,17 @@ array's plot uses KLayout's Python module through `$PYTHON_EXE`.
 
 ## Operation
 
-After PD falls, the sequencer raises BOOST for 4 cycles, which speeds the IDAC gate line's slew,
-and holds the integrator in reset for 13 cycles after PD is synchronised. A START edge that comes
-in power-down or during this hold is kept: it clears DONE at once and its measurement begins
-when the hold ends, with one reset cycle of its own. So the reset opens at most 18 us after PD
-falls, whatever the phase of PD against CLK.
+BOOST is armed in power-down and the bias cell gates it with PDB, so as soon as PD falls it
+charges the IDAC gate line and the four cascode lines. A short diode switched in with it takes
+the boost current as VGN nears its level, so the line settles the last few millivolts from below
+on IBIAS alone, and BOOST ends 2 cycles into the hold. The sequencer holds the integrator in
+reset for 7 cycles after PD is synchronised. A START edge that comes in power-down or during this
+hold is kept: it clears DONE at once, puts its first IDAC code on the IDAC within three cycles
+(ICODE in modes 1 and 3, code 128 in modes 0 and 2), and its measurement begins when the hold
+ends, with one reset cycle of its own. So the reset opens 10.5 to 11.5 us after PD falls,
+whatever the phase of PD against CLK. In power-down the VDAC buffer's output gate is held at
+VREF, so SNS_TOP waits at VDDA and the buffer comes down onto its level from above instead of
+letting the string pull SNS_TOP below VREF (doc/notes/wake-start-path.md).
 
 A calibration is a binary search, MSB first. Each step resets the integrator for 3 cycles,
 then integrates for 40 cycles, the first of them with the feedback DAC forced to source 2 uA.
@@ -185,8 +191,16 @@ feedback switches half a cycle after the strobe whatever the comparator's resolu
 The plan's numbers were followed except where a simulation or the review showed one wrong; each
 change has its note in `doc/notes/`.
 
-- The wake-up hold is 13 cycles after PD is synchronised, not 24, and a START edge during it is
-  kept (design review, cases S1 and S2).
+- The wake-up hold is 7 cycles after PD is synchronised, not 24, and a START edge during it is
+  kept and puts its first IDAC code out at once (design review, cases S1, S2 and 21). BOOST is
+  armed in power-down and stopped by a switched diode, and the VDAC buffer's output waits at
+  VDDA in power-down (doc/notes/wake-start-path.md).
+- The wake post fits the settled values on the last four decisions over the last 60 of at least
+  80 converting cycles, not 100 of 150, so the wake bench stops at 100 us; the fit stays
+  determined from about 45 cycles of the tail.
+- The feedback DAC's source copies VGN with 80 fingers (8 uA) into a low-Vt PMOS mirror of four
+  sources at L 20 um, so VGP carries 14.5 pF charged by 8 uA rather than a small line charged by
+  1 uA (doc/notes/fbdac-source-mismatch.md).
 - The first feedback cycle of a conversion is a forced source counted as a zero, rather than a
   dumped cycle, so the input and feedback windows match.
 - The thermometer decoding of the IDAC code is in kit cells on VDDA, and the d_cosim view of the

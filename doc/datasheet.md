@@ -38,7 +38,7 @@ IBIAS ─► idac_array reference ─► bias copies    ▲                     
 | MODE[1:0] | input | 0 calibrate then convert, 1 convert with ICODE, 2 calibrate only, 3 as 1 |
 | LEN | input | 0 for 256 cycles, 1 for 4096 |
 | ICODE[7:0] | input | IDAC code in mode 1; 0 turns the IDAC off |
-| SNS_TOP | output | sensor top node, 0.9 to 1.4 V |
+| SNS_TOP | output | sensor top node, 0.9 to 1.4 V; at VDDA in power-down |
 | SNS_BOT | inout | sensor low end, virtual ground at VREF |
 | DONE | output | high from the end of a measurement to the next START |
 | COUNT[12:0] | output | ones count |
@@ -47,10 +47,15 @@ IBIAS ─► idac_array reference ─► bias copies    ▲                     
 ## Operation
 
 The host picks the VDAC code as the highest one whose baseline current stays at or below 15 uA,
-then releases PD. The sequencer raises BOOST for 4 cycles to speed the IDAC gate line's slew and
-holds the integrator in reset for 13 cycles once PD is synchronised. A START edge that arrives in
-power-down or during this hold is kept, clears DONE at once, and its measurement starts as the
-hold ends, so the reset opens at most 18 us after PD falls.
+then releases PD. BOOST, armed in power-down, charges the IDAC gate line and the cascode lines
+from the moment PD falls until 2 cycles into the hold, and a switched diode stops it just short
+of the line's level. The sequencer holds the integrator in reset for 7 cycles once PD is
+synchronised. A START edge that arrives in power-down or during this hold is kept, clears DONE at
+once and puts its first IDAC code out within three cycles (ICODE in modes 1 and 3, code 128 in
+modes 0 and 2), so the IDAC takes the sensor's current through the hold. The measurement starts
+as the hold ends, and the reset opens 10.5 to 11.5 us after PD falls. In power-down the VDAC
+buffer's output device is held on with its gate at VREF, so SNS_TOP waits at VDDA (the string is
+open and SNS_BOT floats with it) and comes down onto its level when the bias is up.
 
 In mode 0 a measurement calibrates and then converts. The calibration is a binary search, MSB
 first. Each step resets the integrator for 3 cycles and integrates for 40, the first of them
@@ -94,7 +99,7 @@ every figure in this datasheet.
 | largest resistance error, 10 k to 320 kOhm, 0.1 to 10 % change | 0.16 % at tt, 0.22 % at ss_cold | model, noise drawn |
 | baseline currents that the IDAC cancels | 0 to 25.5 uA in 100 nA steps; the VDAC code keeps it at or below 15 uA | design |
 | calibration time | at most 344 cycles | RTL |
-| conversion time | N + 2 cycles, after the 13-cycle hold on a wake-up | RTL |
+| conversion time | N + 2 cycles, after the 7-cycle hold on a wake-up | RTL |
 | VDDA current while converting, less sensor and IDAC | 35.3 uA | schematic, array extracted |
 | VDDA current in power-down, CLK running | 0.006 uA at ff_hot | schematic, array extracted |
 | wake-up to the first valid decision | 19.999 us at every corner | schematic, array extracted |
