@@ -236,8 +236,13 @@ work, and the last column says so where nothing covers the case yet.
      - serious
      - The source's PMOS stage in strong inversion, matched by overdrive rather than area; rows
        of the project's own over 20 samples, every sample within 2 %.
-     - Not built yet. The mismatch record holds the count over 20 samples; the fbdac bench's
-       rows are nominal only.
+     - The source's chain is an 80-finger copy of VGN into a low-Vt mirror at L 20 um and 0.26 V
+       overdrive (note on the feedback DAC source's spread). Rows ``fbdac_source_samples`` and
+       ``fbdac_sink_samples`` on the fbdac bench over 20 samples: the source spread fell from
+       2.2 % to about 1 % sigma, but one source sample and three sink samples lie outside 2 %,
+       because the IDAC reference adds about 0.8 % to both; both rows stand in
+       ``signoff/pending``. The mismatch record can now hold the fbdac bench, the channel over
+       five samples and the model per sample, but was not made again.
    * - 21
      - Wake-up reads 19.999 us against 20 at every corner, set by the sequencer: the IDAC gets its
        code only when the hold ends, SNS_BOT sits 60 mV above VREF through the hold, and SNS_TOP
@@ -245,14 +250,20 @@ work, and the last column says so where nothing covers the case yet.
      - serious
      - The first code reaches the IDAC when START is taken; SNS_TOP stays within 20 mV below its
        level; the hold shrinks to the slowest settling at ss_cold.
-     - Not built yet. Row ``wakeup`` holds today with no margin.
+     - Rows ``wakeup``, ``wakeup_margin`` (at most 15 us), ``reset_release`` (at most 12 us) and
+       ``wake_top_below`` (at most 20 mV) on the wake bench at every corner; the RTL wake-up test
+       (``tests/rtl/seq_wake_tb.sv``, row ``start_during_hold``) checks the first code three
+       edges after START in every MODE, in power-down and in the hold, for nine phases of PD, and
+       ``tests/test_seq_rtl.py`` holds a test-only patch that holds the code back and must fail
+       it. The crossings record was not made again.
    * - 22
      - At ff, 85 C and 1.62 V SNS_TOP's cycle mean follows the last three decisions, and the wake
        post, which compares by the last two, reads 168 us with every current settled by 18 us.
      - moderate
      - The settled value fitted on the last four decisions by least squares, tolerances unchanged.
-     - Built in the wake post, and ``tests/test_posts.py`` reads that pattern as settled. The
-       crossings record has not been made again, so ``signoff/pending`` still holds the miss.
+     - Built in the wake post, and ``tests/test_posts.py`` reads that pattern as settled and a
+       15 nA or 0.15 mV settling error inside it as unsettled. The crossings record has not been
+       made again, so ``signoff/pending`` still holds the miss.
    * - 23
      - CI cost before the later work: 166 CPU-minutes and 29.6 minutes on 8 cores, most of it in
        the calib, channel and agree benches.
@@ -296,7 +307,9 @@ work, and the last column says so where nothing covers the case yet.
      - serious
      - The limit is 2 %, the reference is not grown, and the PMOS stage is matched by overdrive;
        a larger line gets a start path before the hold is chosen.
-     - Not built yet (as case 20).
+     - The reference is not grown and the PMOS stage is matched by overdrive, but at L 20 um
+       and through an 8 uA copy, so VGP carries 14.5 pF; the wake bench settles it within the
+       7-cycle hold (rows as case 21). The 2 % rows stand in ``signoff/pending`` (case 20).
    * - 28
      - In a low current range the leakage into SNS_BOT (72 pA at ff_hot) does not scale down and
        becomes a 1.4 % gain error at 100 MOhm.
@@ -309,4 +322,5 @@ work, and the last column says so where nothing covers the case yet.
        4 to 7 us after PD falls.
      - moderate
      - SNS_TOP must stay within 20 mV below its level on the way up instead.
-     - Not built yet (as case 21).
+     - The buffer's output gate is held at VREF in power-down, so SNS_TOP waits at VDDA and comes
+       down onto its level; row ``wake_top_below`` at every corner.

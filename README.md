@@ -28,8 +28,8 @@ IBIAS ─► idac_array reference ─► bias copies    ▲                     
 
 ## Results
 
-Every figure below comes from the CI run of 7652246 (`.ci/run` on a clean clone with an empty
-HOME), which ended in SIGNOFF PASS for the drawn array and for the macro. The transistor rows run
+Every figure below comes from the CI run of ff12bb7 (`.ci/run` on a clean clone with an empty
+HOME), which ended in SIGNOFF PASS for the drawn array and in SIGNOFF OPEN for the macro, with only the rows of `signoff/pending` failing. The transistor rows run
 on schematics with junction areas and estimated wire loads, with the IDAC unit array extracted
 from its layout (capacitance only) in every bench that holds it. The model rows run the Python
 model on parameters from block simulations at the same corner in the same run. The datasheet
@@ -38,28 +38,33 @@ model on parameters from block simulations at the same corner in the same run. T
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 37.3 / 24.5 nA | 26.4 / 21.8 / 28.8 nA | transistors |
+| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 37.3 / 24.5 nA | 26.3 / 23.1 / 28.4 nA | transistors |
 | 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 192 | transistors |
-| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 0.18 | transistors |
+| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 0.25 | transistors |
 | model against transistors, the larger difference of the two 256-cycle counts at 10 kOhm before and after a -10 % step, on the channel bench's own run and its calibrated code | at most 2 counts apart | 1 (model 130, 233 against 129, 233) | 1 (125, 229 against 126, 230) | 0 (131, 235) | model and transistors |
-| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.44 / 0.62 LSB | | | array extracted |
+| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.40 / 0.61 LSB | | | array extracted |
 | array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | extracted array, DRC clean and LVS match |
 | integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | schematic |
 | integrator loop phase margin, upper crossing | at least 55 deg | 131 deg | 120 deg | 142 deg | schematic |
 | VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 82 / 67 deg | 78 / 70 deg | 80 / 63 deg | schematic |
-| wake-up, PD falling to the first valid decision | at most 20 us | 19.999 us | 19.999 us | 19.999 us | transistors |
-| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.006 uA | transistors |
-| supply current less sensor and IDAC, converting | at most 80 uA at tt | 35.3 uA | | | transistors |
-| sequencer bench: failures, checks; reset test: unknown outputs | 0; at least 1; 0 | 0; 376; 0 | | | RTL in Icarus |
-| sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.206 ns | | | OpenROAD flow, sky130hd |
+| wake-up, PD falling to the first valid decision | at most 20 us | 11.999 us | 11.999 us | 11.999 us | transistors |
+| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.010 uA | transistors |
+| supply current less sensor and IDAC, converting | at most 80 uA at tt | 42.3 uA | | | transistors |
+| sequencer bench: failures, checks; reset test: unknown outputs | 0; at least 1; 0 | 0; 377; 0 | | | RTL in Icarus |
+| sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.203 ns | | | OpenROAD flow, sky130hd |
 | input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.505 nA | 0.544 nA | 0.482 nA | transistors, .noise |
-| resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.16 % | 0.22 % | 0.17 % | model |
-| CI cost: CPU time and wall time on 8 cores; the channel bench's CPU-s a clock cycle | at most 75 CPU-minutes and 30 minutes; 0.3 CPU-s a cycle | 192.5 CPU-minutes and 34.5 minutes (CI run of 7652246); 1.50 CPU-s a cycle | 1.59 CPU-s a cycle | 1.40 CPU-s a cycle | `.ci/run` and the channel bench; missed, in `signoff/pending` |
+| resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.16 % | 0.22 % | 0.14 % | model |
+| CI cost: CPU time and wall time on 8 cores; the channel bench's CPU-s a clock cycle | at most 75 CPU-minutes and 30 minutes; 0.3 CPU-s a cycle | 166.6 CPU-minutes and 29.8 minutes (CI run of ff12bb7); 1.31 CPU-s a cycle | 1.36 CPU-s a cycle | 1.22 CPU-s a cycle | `.ci/run` and the channel bench; missed, in `signoff/pending` |
 
 Rows of the project's own hold too: the feedback DAC's source and sink currents within 0.3 % of
-2 uA at tt and 0.8 % at every corner (1.9986 and 1.9999 uA at tt, 2.0101 uA at ff_hot at the
+2 uA at tt and 0.8 % at every corner (2.0011 and 1.9999 uA at tt, 2.0016 uA at ff_hot at the
 most), the IDAC's cycle-mean wander in the channel (6.4 nA at tt against 10 nA), the reset's
-opening 17.5 us after PD falls (against 18 us), and a START during the wake-up hold in the RTL.
+opening 11.5 us after PD falls (against 12 us), the wake-up within 15 us (11.999 us at every
+corner), SNS_TOP at most 8.8, 11.1 and 9.9 mV below its settled level after PD falls (against
+20 mV), and a START in power-down or during the wake-up hold in the RTL. Over 20 mismatch samples
+at tt the feedback source reads 1.975 to 2.049 uA and the sink 1.959 to 2.049 uA, so one source
+and three sink samples miss the 2 % rows of the project's own; both stand in `signoff/pending`
+(the IDAC reference adds about 0.8 % to both, and cancels in a reading).
 
 In the channel bench at tt the calibration chose code 146 and the first conversion began at 223.5
 us, the two conversions counted 129 and 233, INT stayed between 0.78 and 1.01 V, and the measured
@@ -71,9 +76,8 @@ conversion at 100 kOhm, and the dynamic range over that and the quantisation is 
 of SNS_TOP and of the IDAC current that follow the decision move with the integrator's current and
 cancel over a conversion (`doc/notes/model-follow-parts.md`). The largest noise contributors at tt
 are the VDAC buffer's input pair (0.145 nA each) and single fingers of the IDAC array (0.131 nA
-each, which the extraction names by number only). The wake-up reads 19.999 us because the first
-decision after the reset opens comes at 19.999 us and every current is settled by then; the margin
-is the hold's, as the plan says.
+each, which the extraction names by number only). The wake-up reads 11.999 us at every corner:
+the reset opens 11.5 us after PD falls, and the currents and SNS_TOP are settled by 10 to 11 us.
 
 ## Getting started
 
@@ -226,6 +230,12 @@ change has its note in `doc/notes/`.
   feedback currents follow the drawn array at every corner (`doc/notes/gate-line-copies-at-corners.md`).
 
 ## Cost
+
+The CI run of ff12bb7 (clean clone, empty HOME, 8 cores, nothing else running) took 166.6
+CPU-minutes and 29.8 minutes and ended in SIGNOFF OPEN for the macro, with only pending rows
+failing. Against the CI run of 7652246 below, the wake bench now stops at 100 us instead of
+180 us, the hold is 6 cycles shorter, and the channel ran at 1.31, 1.36 and 1.22 CPU-s a cycle.
+It still misses the budgets, which stand in `signoff/pending`.
 
 The CI run of 7652246 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores
 with nothing else running) took 192.5 CPU-minutes and 34.5 minutes of wall time and ended in

@@ -84,3 +84,15 @@ larger copy could bring the sink's own part from about 0.58 % to about 0.45 %, f
 current and another gate line, but the reference's part would stay. That part is common to the
 IDAC and both DACs and cancels in a reading. The row fbdac_sink_samples stays unmet and is listed
 as pending.
+
+## With the wake-up's start path
+
+The start path of the wake-up (note "Wake-up set by the hold, and SNS_TOP dipping below VREF")
+added eleven devices to the bias cell, and every sample's mismatch draws moved with them. In the
+CI run of b4ea958, stopped after its fbdac bench had finished, the source read 1.9747 to
+2.0490 uA (sigma 1.06 %, one sample above 2.04 uA) and the sink 1.9588 to 2.0487 uA (sigma
+1.14 %, three samples outside). The spread is the same as before within the scatter of 20
+samples, so the source's row met on one draw and missed on the next. Both rows are listed as
+pending. Meeting 2 % on every sample with the reference's 0.8 % left in needs the chain's own
+part well under 0.5 %, or a reference with more fingers, which is not grown for this because it
+cancels in a reading.

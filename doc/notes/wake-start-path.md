@@ -38,9 +38,10 @@ the cascode lines, SNS_BOT and the buffer's output gate saved:
 - The hold is 7 cycles, so the reset opens 10.5 to 11.5 us after PD.
 
 With these, the wake bench (schematic, IDAC array extracted, the four-decision post) read a
-wake-up of 11.999 us at tt, ss_cold and ff_hot, every current and SNS_TOP settled by 9.999 us,
-SNS_TOP at most 8.8, 11.7 and 9.9 mV below its settled level, and the pdown bench 0.6 nA, 1.7 nA
-and 9.7 nA in power-down at tt, ss_cold and ff_hot (`signoff sim` of the wake and pdown benches
-on the design of this note, run folders outside the tree). In the per-cycle tables of those runs
-the feedback source and sink are within 10 nA of their settled values by about 9.5 us at ss_cold,
-the slowest, so the 7-cycle hold leaves about 1 us of margin.
+wake-up of 11.999 us at tt, ss_cold and ff_hot in the CI run of ff12bb7, the reset opening at
+11.50 us, every current and SNS_TOP settled by 10.999, 10.999 and 9.999 us, and SNS_TOP at most
+8.8, 11.1 and 9.9 mV below its settled level. The pdown bench read 0.010 uA at ff_hot. In
+per-cycle tables of the same design's wake runs at ss_cold, the slowest corner, the feedback
+source and sink are within 10 nA of their settled values by about 9.5 us, so the 7-cycle hold
+leaves about 1 us of margin there. The crossings of the specification's ranges were not run on
+this design.
