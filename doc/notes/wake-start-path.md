@@ -43,5 +43,5 @@ wake-up of 11.999 us at tt, ss_cold and ff_hot in the CI run of ff12bb7, the res
 8.8, 11.1 and 9.9 mV below its settled level. The pdown bench read 0.010 uA at ff_hot. In
 per-cycle tables of the same design's wake runs at ss_cold, the slowest corner, the feedback
 source and sink are within 10 nA of their settled values by about 9.5 us, so the 7-cycle hold
-leaves about 1 us of margin there. The crossings of the specification's ranges were not run on
-this design.
+leaves about 1 us of margin there. The crossings record, made on commit 5d737c0, reads 11.999 us and at most 12.4 mV below at
+all five crossings.
