@@ -14,4 +14,6 @@ decisions there. The VDAC buffer's crossover is lowest at these crossings (at le
 over the codes at 10 kOhm, against at least 350 kHz at the others), which would let each kick of
 SNS_TOP last into the following cycles; that link is not yet checked by a run.
 
-**Fix.** None yet; it stands in `signoff/pending` as `crossing_wakeup`.
+**Fix.** The wake post fits the settled values on the last four decisions by least squares, and
+the wake-up's start path shortened the hold (note "Wake-up set by the hold, and SNS_TOP dipping
+below VREF"). The crossings record made on commit 5d737c0 reads 11.999 us at all five crossings.
