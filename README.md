@@ -101,7 +101,7 @@ within 100 nA; the 256-cycle count of 1.000 uA read 190 to 194, since the feedba
 spreads from 1.886 to 2.109 uA (the count rows are judged at the nominal sample only). The record
 now also holds the fbdac bench over the same 20 samples, the channel bench over five and the model
 on each sample's block parameters over 20 (the records-only configuration `benches/mismatch.toml`),
-but it has not been made again with them. The comparator's block deck now reads offsets to +-22 mV with a coarse and a fine ramp (doc/notes/comparator-offset-range.md); in a check over four samples at tt the model ran on every sample, with offsets of -4.0 to 5.0 mV. The crossings record was made again on commit 5d737c0 (the design of the CI run of ff12bb7): at the
+but it has not been made again with them. The comparator's block deck now reads offsets to +-22 mV with a coarse and a fine ramp (doc/notes/comparator-offset-range.md); in a check over four samples at tt (`signoff sim benches/mismatch.toml model_sample --samples 4`, block simulations on the schematic, run folders outside the tree, not a CI run) the model ran on every sample, with offsets of -4.0 to 5.0 mV. The crossings record was made again on commit 5d737c0 (the design of the CI run of ff12bb7): at the
 five crossings of the specification's ranges every block's shortest bench holds its rows. The
 wake-up reads 11.999 us at all five, SNS_TOP goes at most 12.4 mV below its level, and the counts
 read 191 and 192.
