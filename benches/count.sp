@@ -28,13 +28,19 @@ iin vbench sns_bot 1u
 rin sns_bot 0 100g
 cin sns_bot 0 1p
 
-.tran 50n 290u 0 {tmax}
+.tran 50n 300u 0 {tmax}
 .control
 save v(done) v(fb_src) v(xcore.xint.snk_out) v(xcore.xint.xfb.xp) v(xcore.xint.xfb.xn)
 + @m.xcore.xint.xfb.xmsrc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xint.xfb.xmsnk.msky130_fd_pr__nfet_01v8[id]
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 + v(count9) v(count10) v(count11) v(count12)
+* the count is read 2 us after DONE: stop 3 us after it
+stop when v(done) > 0.9
 run
+let t_stop = time[length(time)-1] + 3u
+delete all
+stop when time > $&t_stop
+resume
 
 * the forced source cycle opens the conversion's feedback at the next CLK fall
 meas tran t_src when v(fb_src)=0.9 rise=1

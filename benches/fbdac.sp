@@ -30,12 +30,15 @@ cw_snk_dump snk_dump 0 5f
 vbot sns_bot 0 0.9
 
 * States, 4 us each: forced source, sink (bit 1 clocked in), source (bit 0), all dumped.
-* PHI2 clocks Q into the flop at 4.5 and 8.5 us.
+* PHI2 clocks Q into the flop at 4.5 and 8.5 us with 0.2 ns edges, as the clock generator gives
+* it (10 to 90 % in 0.18 ns rising and 0.22 ns falling, wake deck at tt). The flop is a standard
+* cell: 10 ns edges let its slave fight its master through both half-open transmission gates, and
+* one mismatch sample lost the bit.
 vrst rst_in 0 0
 vfbsrc fb_src 0 pwl(0 {vdd} 4u {vdd} 4.01u 0)
 vfben fb_en 0 pwl(0 {vdd} 12u {vdd} 12.01u 0)
 vq q 0 pwl(0 {vdd} 6u {vdd} 6.01u 0)
-vphi2 phi2 0 pwl(0 0 4.5u 0 4.51u {vdd} 5u {vdd} 5.01u 0 8.5u 0 8.51u {vdd} 9u {vdd} 9.01u 0)
+vphi2 phi2 0 pwl(0 0 4.5u 0 4.5002u {vdd} 5u {vdd} 5.0002u 0 8.5u 0 8.5002u {vdd} 9u {vdd} 9.0002u 0)
 
 .param tmax=20n
 .tran 20n 16u 0 {tmax}

@@ -4,6 +4,7 @@ import json
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
@@ -276,3 +277,15 @@ def idac_at(values: dict, code: int) -> float:
     segments = SimpleNamespace(idac_thermometer_a=np.asarray(values["idac_thermometer_a"]),
                                idac_binary_a=np.asarray(values["idac_binary_a"]))
     return float(loop.idac_current(segments, code))
+
+
+def print_lines(make_lines, errors: tuple) -> int:
+    """A bench command's exit status: 0 once it has printed the lines that make_lines() returns,
+    1 once it has printed the error, one of errors, that make_lines() raised."""
+    try:
+        lines = make_lines()
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

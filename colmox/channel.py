@@ -138,14 +138,9 @@ def bench(folder: Path, header: Path, netlist: Path, corner: str) -> list:
 
 
 def main() -> int:
-    try:
-        lines = bench(*blocks.environment())
-    except (blocks.BlockError, PostError, bitstream.BitstreamError, ParameterError, ModelError,
-            FloatingPointError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return blocks.print_lines(lambda: bench(*blocks.environment()),
+                              (blocks.BlockError, PostError, bitstream.BitstreamError, ParameterError,
+                               ModelError, FloatingPointError, OSError, ValueError))
 
 
 if __name__ == "__main__":

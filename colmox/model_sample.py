@@ -72,23 +72,19 @@ def main(argv=None) -> int:
     parser.add_argument("--params", type=Path,
                         help="a parameter file to run the model on, in place of the block simulations")
     args = parser.parse_args(argv)
-    try:
+
+    def lines() -> list:
         if args.params:
-            params = load(args.params)
-        else:
-            folder, header, netlist, corner = blocks.environment()
-            values = blocks.parameters(folder, header, netlist, corner, BLOCK_JOBS)
-            path = folder / "params.json"
-            blocks.write_parameters(path, values)
-            blocks.print_parameters(values)
-            params = load(path)
-        lines = model_lines(params)
-    except (blocks.BlockError, PostError, ParameterError, ModelError, FloatingPointError, OSError,
-            ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+            return model_lines(load(args.params))
+        folder, header, netlist, corner = blocks.environment()
+        values = blocks.parameters(folder, header, netlist, corner, BLOCK_JOBS)
+        path = folder / "params.json"
+        blocks.write_parameters(path, values)
+        blocks.print_parameters(values)
+        return model_lines(load(path))
+
+    return blocks.print_lines(lines, (blocks.BlockError, PostError, ParameterError, ModelError,
+                                      FloatingPointError, OSError, ValueError))
 
 
 if __name__ == "__main__":

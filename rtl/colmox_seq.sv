@@ -56,6 +56,10 @@ module colmox_seq #(
   wire begin_measurement = (pending || start_edge) && (hold_ends || state == IDLE);
   wire [12:0] last_cycle = len_q ? 13'd4098 : 13'd258;
 
+  // A conversion starts at ICODE, a search at its first trial code
+  wire       converts   = (mode == MODE_CONVERT || mode == 2'd3);
+  wire [7:0] first_code = converts ? icode : 8'h80;
+
   // Search bookkeeping
   wire [7:0] tried = 8'h80 >> (step - 4'd1);
   wire [7:0] kept  = (bit_in && !rejected) ? code : (code & ~tried);
@@ -105,7 +109,7 @@ module colmox_seq #(
       if (start_edge && (state == HOLD || state == IDLE)) begin
         pending <= 1'b1;
         done    <= 1'b0;
-        code    <= (mode == MODE_CONVERT || mode == 2'd3) ? icode : 8'h80;
+        code    <= first_code;
       end
 
       if (pd_sync) begin
@@ -216,13 +220,12 @@ module colmox_seq #(
           len_q   <= len;
           step    <= '0;
           rejected <= 1'b0;
-          if (mode == MODE_CONVERT || mode == 2'd3) begin
+          code   <= first_code;
+          if (converts) begin
             cycle <= hold_ends ? 13'd1 : 13'd0;
-            code  <= icode;
             state <= CONV;
           end else begin
             cycle <= hold_ends ? 13'(STEP_RESET - 1) : 13'd0;
-            code  <= 8'h80;
             state <= CAL;
           end
         end

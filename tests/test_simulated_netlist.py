@@ -49,3 +49,28 @@ def test_command_writes_its_header(tmp_path):
 
 def test_command_without_extraction_fails(tmp_path):
     assert simulated_netlist.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_parallel_fingers_are_merged_with_their_count():
+    finger = "T0 VGN VSSA VSSA sky130_fd_pr__nfet_01v8 ad=0.1798 pd=1.82 as=0.1798 ps=1.82 w=0.62 l=9.92"
+    extra = f"X5 {finger}\nX6 {finger}\nX7 {finger.replace('l=9.92', 'l=4.96')}\n"
+    text, dropped, kept = simulated_netlist.strip(CASE.read_text().replace(".ends", extra + ".ends"))
+    assert (dropped, kept) == (2, 6)
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert devices[0] == f"X1 {finger} mult=3 m=3"
+    assert [line.split()[0] for line in devices] == ["X1", "X2", "X3", "X7"]
+    assert devices[3].endswith("l=4.96")
+    assert "mult" not in devices[1] + devices[2] + devices[3]
+
+
+def test_fingers_on_other_nets_stay_apart():
+    text, _, _ = simulated_netlist.strip(
+        CASE.read_text().replace(".ends", "X5 B0 VGN VSSA VSSA sky130_fd_pr__nfet_01v8 ad=0.1798 pd=1.82 "
+                                          "as=0.1798 ps=1.82 w=0.62 l=9.92\n.ends"))
+    assert "X3 B0 VGN VSSA VSSA" in text and "mult=2 m=2" in text
+    assert "X1 T0 VGN VSSA VSSA sky130_fd_pr__nfet_01v8 ad=0.1798 pd=1.82 as=0.1798 ps=1.82 w=0.62 l=9.92\n" in text
+
+
+def test_a_device_already_repeated_fails():
+    with pytest.raises(simulated_netlist.NetlistError):
+        simulated_netlist.strip(CASE.read_text().replace("w=0.62 l=9.92\nX2", "w=0.62 l=9.92 m=2\nX2"))
