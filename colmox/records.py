@@ -252,8 +252,8 @@ def mismatch(jobs: int, build: Path, made_on: str) -> str:
             f"({view}). σ is the standard deviation over the samples that gave a result.",
             "", *fbdac, "",
             "## Channel", "",
-            f"The channel bench over {CHANNEL_SAMPLES} samples, because each run takes about an "
-            "hour: the calibrated code at 10 kOhm, both 256-cycle counts around the -10 % gas step, "
+            f"The channel bench over {CHANNEL_SAMPLES} samples, because each run simulates about "
+            "750 clock cycles of the whole channel: the calibrated code at 10 kOhm, both 256-cycle counts around the -10 % gas step, "
             "the error of their difference against the ideal in counts, and the resistance change "
             f"read ({view}). The model beside the transistors in this bench is left out here.",
             "", *channel, "",

@@ -17,3 +17,26 @@ carry nothing, and every nominal figure stays the same. That saves 10 % on the c
 on count, 14 % on the nominal IDAC sweep and 20 % on its 20 samples, in loaded runs at tt on
 commits 0a61e90 and 0469516 (see the note "Dummy fingers left out of the simulated IDAC array").
 The 265 active fingers remain, so most of the cost stands against the CI budget.
+
+**Fix, second part: parallel fingers merged.** Every active finger of a segment has the same four
+nets and the same geometry, so `layout/simulated_netlist.py` now writes each such set once with
+`mult=N m=N`, as the schematics write their copies of the unit finger: 20 devices in place of 265,
+with the extracted capacitances unchanged. Currents and capacitances are those of N lines. The kit
+gives a `mult` device one mismatch draw with its sigma divided by sqrt(N), which is the spread of
+the mean of N fingers' draws, so each segment's current spreads as before, with other draws; the
+second-order rise of a sum of N exponentials (about 0.03 % at the unit finger's 2.6 % sigma) is
+common to every segment and is not kept. The array's own configuration still simulates the whole
+extraction finger by finger, and its rows judge the drawn array's matching.
+
+Measured on this machine with nothing else running, `signoff sim signoff/colmox.toml BENCH
+--corner tt -j 1` (the channel at `-j 3`, for its block simulations):
+
+| bench | before (commit b9eb603) | merged (commit c5d6a89) |
+|---|---|---|
+| wake, 100 us | 160.0 CPU-s | 87.3 CPU-s |
+| channel, 748 cycles | 1.31 CPU-s a cycle in the CI run of ff12bb7 (loaded) | 0.553 CPU-s a cycle, 469 CPU-s for the command |
+| count, to 3 us after DONE | | 208 CPU-s |
+
+Figures at tt did not move: wake-up 11.999 us, release 11.5014 us, top_below 8.82518 mV; channel
+code 146, counts 129 and 233, error 0.0181715 counts, IDAC wander 6.3953 nA; count 192 ones. The
+wake deck's saved waveforms differ by at most 0.18 mV and 0.27 nA between the two runs.

@@ -96,3 +96,33 @@ samples, so the source's row met on one draw and missed on the next. Both rows a
 pending. Meeting 2 % on every sample with the reference's 0.8 % left in needs the chain's own
 part well under 0.5 %, or a reference with more fingers, which is not grown for this because it
 cancels in a reading.
+
+## With the array's fingers merged
+
+Merging the array's parallel fingers (note "Extracted IDAC array slows every bench that holds it")
+left the bias cell's reference as one device of 10 fingers and moved every sample's draws again.
+Over the fbdac bench's 20 samples at tt (commit c5d6a89, after the bench's PHI2 edges were mended,
+note "Feedback DAC bench: the retiming flop lost its bit on a slow clock edge") the source reads
+1.9678 to 2.0440 uA and the sink 1.9656 to 2.0419 uA, one sample of each above 2.04 uA. Split with
+each sample's VGN (its shift from nominal times the unit finger's gm/Id of 13.9):
+
+| part | sigma | range |
+|---|---|---|
+| reference (VGN) | 0.81 % | -1.57 to +1.05 % |
+| source's own | 0.55 % | -0.82 to +1.15 % |
+| sink's own | 0.63 % | -1.32 to +1.36 % |
+
+Sample 6's source is +0.98 % from the reference and +1.15 % of its own; sample 8's sink +0.73 %
+and +1.36 %. Own parts near 0.3 % would have kept both within 2 %.
+
+## Sink: two-high stacks of unit fingers, tried
+
+**Tried and dropped.** More gate area at the same current and gate line: the sink as 40 stacks of
+two unit fingers (each stack about half a finger's current), four times the area, which halves the
+sink's own part. The fbdac bench read 1.9126, 1.9397 and 1.9004 uA at tt, ss_cold and ff_hot
+(`signoff sim signoff/colmox.toml fbdac`, with the stacked sink in the schematic): the stack gives
+4.4, 3.0 and 5.0 % less than two fingers' current, because the upper finger's source sits above
+VSSA and its threshold rises with body effect, by an amount that moves with the corner. A 2 %
+spread of the ratio between corners means no count of stacks holds 0.3 % at tt and 0.8 % at every
+corner, and the sink would no longer follow the IDAC's unit over temperature. The schematic is
+back to 20 single unit fingers; the row stays unmet.
