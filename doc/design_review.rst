@@ -239,10 +239,12 @@ work, and the last column says so where nothing covers the case yet.
      - The source's chain is an 80-finger copy of VGN into a low-Vt mirror at L 20 um and 0.26 V
        overdrive (note on the feedback DAC source's spread). Rows ``fbdac_source_samples`` and
        ``fbdac_sink_samples`` on the fbdac bench over 20 samples: the source spread fell from
-       2.2 % to about 1 % sigma, but one source sample and three sink samples lie outside 2 %,
-       because the IDAC reference adds about 0.8 % to both; both rows stand in
-       ``signoff/pending``. The mismatch record can now hold the fbdac bench, the channel over
-       five samples and the model per sample, but was not made again.
+       2.2 % to 1.1 % sigma (1.9678 to 2.0440 uA), but one source and one sink sample lie
+       outside 2 %, because the IDAC reference adds 0.81 % sigma to both; both rows stand in
+       ``signoff/pending``, and a stacked sink was tried and dropped (note on the feedback DAC
+       source's spread). The mismatch record, made on commit c5d6a89, reads counts of 190 to
+       193 over 20 samples, count errors of 0.27 to 2.27 for the -10 % step in the channel over
+       five samples, and 0.13 to 2.19 in the model over the 20.
    * - 21
      - Wake-up reads 19.999 us against 20 at every corner, set by the sequencer: the IDAC gets its
        code only when the hold ends, SNS_BOT sits 60 mV above VREF through the hold, and SNS_TOP
@@ -299,7 +301,11 @@ work, and the last column says so where nothing covers the case yet.
      - Exact removal of the array's dummy fingers; every addition names its CPU-minutes first;
        modes of the project's own run at tt and their worst corner; drawn blocks may merge
        fingers with m where no row judges their mismatch.
-     - The dummy fingers are out (case 23). The rest applies to work not built yet.
+     - The dummy fingers are out (case 23). The macro's benches also merge the array's
+       parallel fingers with ``mult``, which keeps each segment's spread (the kit scales a
+       ``mult`` device's draw by 1/sqrt(N)) while the array's own configuration judges the drawn
+       fingers one by one (note on the extracted array's cost). The rest applies to work not
+       built yet.
    * - 27
      - A 0.5 % sigma target for the feedback DAC failed its own limit on half of the fixed-seed
        sets, and meeting it by area would grow the gate lines past what a 1 uA copy charges in

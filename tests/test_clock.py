@@ -46,3 +46,13 @@ def test_bad_arguments_fail(argv):
 def test_garbled_cycle_count_fails(tmp_path):
     with pytest.raises(ValueError):
         clock.main(["clock.py", str(tmp_path / "c.spice"), "many"])
+
+
+def test_late_edges_keep_their_corners(tmp_path):
+    out = tmp_path / "clock.spice"
+    assert clock.main(["clock.py", str(out), "1999"]) == 0
+    times = [float(t) for t in re.findall(r"([\d.e+]+)n ", out.read_text())]
+    assert len(times) == 1 + 10 * 1999
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert times[-10:-5] == [1999000, 1999000.1, 1999000.3, 1999001, 1999002]
+    assert "e+" not in out.read_text()

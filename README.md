@@ -93,15 +93,17 @@ and `python3 doc/table.py --label "..."` writes its table of results from the sa
 runs the sequencer's OpenROAD flow alone.
 
 `make mismatch` and `make crossings` run the records kept outside CI (`doc/mismatch.md`,
-`doc/crossings.md`), both on the schematics with the IDAC array extracted. The mismatch record was last made on commit
-d0382d8, with the 43-cycle calibration step and the array less its dummy fingers, at a 50 ns largest
-step. Over its 20 mismatch samples at tt the calibration chose codes 143 to 150 at 10 kOhm with
-residuals of 1.4 to 37.7 nA, and code 16 (15 in one sample) at 320 kOhm with 4.0 to 53.0 nA, all
-within 100 nA; the 256-cycle count of 1.000 uA read 190 to 194, since the feedback source current
-spreads from 1.886 to 2.109 uA (the count rows are judged at the nominal sample only). The record
-now also holds the fbdac bench over the same 20 samples, the channel bench over five and the model
-on each sample's block parameters over 20 (the records-only configuration `benches/mismatch.toml`),
-but it has not been made again with them. The comparator's block deck now reads offsets to +-22 mV with a coarse and a fine ramp (doc/notes/comparator-offset-range.md); in a check over four samples at tt (`signoff sim benches/mismatch.toml model_sample --samples 4`, block simulations on the schematic, run folders outside the tree, not a CI run) the model ran on every sample, with offsets of -4.0 to 5.0 mV. The crossings record was made again on commit 5d737c0 (the design of the CI run of ff12bb7): at the
+`doc/crossings.md`), both on the schematics with the IDAC array extracted. The mismatch record
+was made on commit c5d6a89 (the circuit of the CI run below). Over its 20 mismatch samples at tt
+the calibration chose codes 142 to 151 at 10 kOhm with residuals of 0.9 to 35.2 nA, and code 16
+(15 in two samples) at 320 kOhm with 0.8 to 47.5 nA, all within 100 nA. The 256-cycle count of
+1.000 uA read 190 to 193, within the 190 to 194 budget on every sample. The fbdac bench read
+sources of 1.9678 to 2.0440 uA and sinks of 1.9656 to 2.0419 uA (sigma 1.08 and 0.99 %), one of
+each outside the 2 % rows. The channel over five samples chose codes 142 to 150 and missed the
+ideal count difference of the -10 % step by 0.27 to 2.27 counts; the model on each of the 20
+samples' block parameters counted 190 to 193 and missed the step by 0.13 to 2.19 counts. The comparator's block deck reads offsets to +-22 mV with a coarse and a fine ramp
+(doc/notes/comparator-offset-range.md), and over the record's 20 samples it read -10.8 to 7.3 mV.
+The crossings record was made again on commit 5d737c0 (the design of the CI run of ff12bb7): at the
 five crossings of the specification's ranges every block's shortest bench holds its rows. The
 wake-up reads 11.999 us at all five, SNS_TOP goes at most 12.4 mV below its level, and the counts
 read 191 and 192.

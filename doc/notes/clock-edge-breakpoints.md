@@ -75,3 +75,16 @@ with the corners inside each edge it counts 129 again, and its other figures lie
 supply current by 0.013 uA, and the power-down current, a leakage of under a nanoampere, by 0.09 nA
 against a limit of 1 uA. The CI run of 7b0be01, with the PULSE clock at trtol = 1, read the same
 codes and counts at tt.
+
+## Edges after 100 us
+
+**Failed.** `benches/clock.py` wrote each corner's time with Python's `%g`, six significant
+digits in ns. From 100 us on, the corners 0.1 and 0.3 ns into an edge were written at the edge's
+own time (`100000n 0 100000n {vddd*0.1} 100000n {vddd*0.3} 100001n {vddd}`), so every later edge
+began with a step to 30 % of VDDD and lost the breakpoints that bound the solver's first steps;
+from 1 ms on, every edge would have been a step. Most of the calib, count and channel runs lie
+after 100 us. Found from ngspice's warnings of non-increasing PWL points in the comparator deck's
+longer ramp; no count, code or decision had shown it.
+
+**Fix.** Times are written to 0.1 ns without an exponent, and a test checks that the corners of an
+edge near 2 ms come out distinct and in order.
