@@ -280,8 +280,10 @@ work, and the last column says so where nothing covers the case yet.
      - ``.ci/run`` prints its CPU time and the channel bench its ``cpu_s_per_cycle``; the README
        quotes both with their run. The CI run of 7652246 took 192.5 CPU-minutes and 34.5 minutes,
        and the CI of 24a46d0 on the same machine the same day 290.4 and 47.9, so the cuts saved
-       34 % of the CPU time; both figures are over the budget, which still stands in
-       ``signoff/pending``.
+       34 % of the CPU time. With the array's parallel fingers merged and the count bench
+       stopped after DONE, the CI run of f103617 took 147.5 CPU-minutes and 29.1 minutes (135.2
+       and 29.7 before the clock's late edges were mended). Every figure is over the budget,
+       which still stands in ``signoff/pending``.
    * - 24
      - Two sequencers in one deck share the d_cosim shim's table of previous outputs, so B's reset
        would stay closed through A's conversion.

@@ -122,7 +122,7 @@ def corner_cell(entries: list, spec: dict) -> str:
     samples = [value for where, value in entries if re.search(r"\bsample \d+$", where)]
     if samples:
         pick = worst(samples, spec.get("min"), spec.get("max"))
-        return f"{pick:.3g} (worst of {len(samples)} samples)"
+        return f"{pick:.5g} (worst of {len(samples)} samples)"
     return " / ".join(f"{value:.5g}" for _, value in entries)
 
 

@@ -28,7 +28,7 @@ IBIAS ─► idac_array reference ─► bias copies    ▲                     
 
 ## Results
 
-Every figure below comes from the CI run of ff12bb7 (`.ci/run` on a clean clone with an empty
+Every figure below comes from the CI run of f103617 (`.ci/run` on a clean clone with an empty
 HOME), which ended in SIGNOFF PASS for the drawn array and in SIGNOFF OPEN for the macro, with only the rows of `signoff/pending` failing. The transistor rows run
 on schematics with junction areas and estimated wire loads, with the IDAC unit array extracted
 from its layout (capacitance only) in every bench that holds it. The model rows run the Python
@@ -39,22 +39,22 @@ model on parameters from block simulations at the same corner in the same run. T
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
 | residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 37.3 / 24.5 nA | 26.3 / 23.1 / 28.4 nA | transistors |
-| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 192 | transistors |
+| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 192 | 192 | transistors |
 | whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 0.25 | transistors |
-| model against transistors, the larger difference of the two 256-cycle counts at 10 kOhm before and after a -10 % step, on the channel bench's own run and its calibrated code | at most 2 counts apart | 1 (model 130, 233 against 129, 233) | 1 (125, 229 against 126, 230) | 0 (131, 235) | model and transistors |
-| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.40 / 0.61 LSB | | | array extracted |
+| model against transistors, the larger difference of the two 256-cycle counts at 10 kOhm before and after a -10 % step, on the channel bench's own run and its calibrated code | at most 2 counts apart | 1 (model 130, 233 against 129, 233) | 1 (125, 229 against 126, 230) | 0 (125, 229) | model and transistors |
+| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.42 / 0.49 LSB | | | array extracted |
 | array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | extracted array, DRC clean and LVS match |
 | integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | schematic |
 | integrator loop phase margin, upper crossing | at least 55 deg | 131 deg | 120 deg | 142 deg | schematic |
 | VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 82 / 67 deg | 78 / 70 deg | 80 / 63 deg | schematic |
 | wake-up, PD falling to the first valid decision | at most 20 us | 11.999 us | 11.999 us | 11.999 us | transistors |
-| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.010 uA | transistors |
+| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.0096 uA | transistors |
 | supply current less sensor and IDAC, converting | at most 80 uA at tt | 42.3 uA | | | transistors |
 | sequencer bench: failures, checks; reset test: unknown outputs | 0; at least 1; 0 | 0; 377; 0 | | | RTL in Icarus |
-| sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.203 ns | | | OpenROAD flow, sky130hd |
+| sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.209 ns | | | OpenROAD flow, sky130hd |
 | input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.505 nA | 0.544 nA | 0.482 nA | transistors, .noise |
-| resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.16 % | 0.22 % | 0.14 % | model |
-| CI cost: CPU time and wall time on 8 cores; the channel bench's CPU-s a clock cycle | at most 75 CPU-minutes and 30 minutes; 0.3 CPU-s a cycle | 166.6 CPU-minutes and 29.8 minutes (CI run of ff12bb7); 1.31 CPU-s a cycle | 1.36 CPU-s a cycle | 1.22 CPU-s a cycle | `.ci/run` and the channel bench; missed, in `signoff/pending` |
+| resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.16 % | 0.16 % | 0.14 % | model |
+| CI cost: CPU time and wall time on 8 cores; the channel bench's CPU-s a clock cycle | at most 75 CPU-minutes and 30 minutes; 0.3 CPU-s a cycle | 147.5 CPU-minutes and 29.1 minutes (CI run of f103617); 1.18 CPU-s a cycle | 1.28 CPU-s a cycle | 1.25 CPU-s a cycle | `.ci/run` and the channel bench; missed, in `signoff/pending` |
 
 Rows of the project's own hold too: the feedback DAC's source and sink currents within 0.3 % of
 2 uA at tt and 0.8 % at every corner (2.0011 and 1.9999 uA at tt, 2.0016 uA at ff_hot at the
@@ -62,15 +62,17 @@ most), the IDAC's cycle-mean wander in the channel (6.4 nA at tt against 10 nA),
 opening 11.5 us after PD falls (against 12 us), the wake-up within 15 us (11.999 us at every
 corner), SNS_TOP at most 8.8, 11.1 and 9.9 mV below its settled level after PD falls (against
 20 mV), and a START in power-down or during the wake-up hold in the RTL. Over 20 mismatch samples
-at tt the feedback source reads 1.975 to 2.049 uA and the sink 1.959 to 2.049 uA, so one source
-and three sink samples miss the 2 % rows of the project's own; both stand in `signoff/pending`
-(the IDAC reference adds about 0.8 % to both, and cancels in a reading).
+at tt the feedback source reads 1.9678 to 2.0440 uA and the sink 1.9656 to 2.0419 uA, so one
+sample of each misses the 2 % rows of the project's own; both stand in `signoff/pending`. Split
+with each sample's VGN, the IDAC reference gives 0.81 % sigma to both (it is common to the IDAC and
+both DACs and cancels in a reading) and the source and sink 0.55 and 0.63 % of their own
+(`doc/notes/fbdac-source-mismatch.md`).
 
-In the channel bench at tt the calibration chose code 146 and the first conversion began at 223.5
+In the channel bench at tt the calibration chose code 146 and the first conversion began at 217.5
 us, the two conversions counted 129 and 233, INT stayed between 0.78 and 1.01 V, and the measured
 resistance change was -10.01 % for a -10 % step. The channel bench also holds the model to its own
 run: at that code the model counted 130 and 233, one count apart, and the model's own calibration
-chose 146 as well (147 and 147 at ss_cold, 146 and 146 at ff_hot). In the model at tt a count of a
+chose 146 as well (147 and 147 at ss_cold and at ff_hot). In the model at tt a count of a
 4096-cycle conversion is 0.976 nA, the noise drawn from the .noise density gives 0.53 nA rms over a
 conversion at 100 kOhm, and the dynamic range over that and the quantisation is 70.4 dB. The parts
 of SNS_TOP and of the IDAC current that follow the decision move with the integrator's current and
@@ -230,11 +232,21 @@ change has its note in `doc/notes/`.
 
 ## Cost
 
-The CI run of ff12bb7 (clean clone, empty HOME, 8 cores, nothing else running) took 166.6
-CPU-minutes and 29.8 minutes and ended in SIGNOFF OPEN for the macro, with only pending rows
-failing. Against the CI run of 7652246 below, the wake bench now stops at 100 us instead of
-180 us, the hold is 6 cycles shorter, and the channel ran at 1.31, 1.36 and 1.22 CPU-s a cycle.
-It still misses the budgets, which stand in `signoff/pending`.
+The CI run of f103617 (clean clone, empty HOME, 8 cores, nothing else running) took 147.5
+CPU-minutes and 29.1 minutes and ended in SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the
+macro, with only the two feedback DAC sample rows of `signoff/pending` failing; the channel ran at
+1.18, 1.28 and 1.25 CPU-s a cycle. The CI run of 6f7bdc5 before it, the same but for the clock
+edges after 100 us (`doc/notes/clock-edge-breakpoints.md`), took 135.2 CPU-minutes and 29.7
+minutes, and the CI run of ff12bb7 166.6 and 29.8. The macro's benches now simulate the array with
+its parallel fingers merged (20 devices in place of 265, `doc/notes/extracted-array-cost.md`),
+which took the wake bench at tt from 160 to 87 CPU-s run alone, and the count bench stops 3 us
+after DONE. Timings on this machine move with the hour: the same count deck took 208 CPU-s at one
+hour and 330 at another, alone both times, so the CI figures compare only roughly. Run under CI's
+eight parallel jobs, each simulation takes about twice its time alone. The wall time is set by
+the nine calib runs, started first, and the three channel runs after them, and the planted faults
+run after all benches (about 4 minutes, most of it the count bench at tt). The budgets, 75
+CPU-minutes and 30 minutes, and the aim of 110 CPU-minutes and 25 minutes, are missed and stand in
+`signoff/pending`.
 
 The CI run of 7652246 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores
 with nothing else running) took 192.5 CPU-minutes and 34.5 minutes of wall time and ended in
@@ -247,19 +259,20 @@ wall time. The budgets are 75 CPU-minutes and 30 minutes, and the aim for these 
 CPU-minutes and 25 minutes; on this machine both are missed, and 192.5 CPU-minutes would need at
 least 96 of the 120 minutes that CI allows on 2 cores. The budgets stand in `signoff/pending`.
 
-Summed run times of the two runs (each run's wall time from its deck to its log, with about one
-run a core, so close to its CPU time):
+Summed run times of the runs (each run's wall time from its deck to its log, with about one
+run a core, so close to its CPU time). The f103617 column also has the merged fingers, the count
+bench's early stop and the clock mended after 100 us:
 
-| bench | 24a46d0 | 7652246 | what changed |
-|---|---|---|---|
-| channel, 3 runs | 80.7 min (1.83, 1.92, 1.65 CPU-s a cycle, 829 to 837 cycles) | 61.2 min (1.50, 1.59, 1.40 CPU-s a cycle, 754 to 767 cycles), the model's block simulations included | shorter calibration; the array less its dummy fingers; the model's block simulations moved in |
-| calib, 9 runs | 73.8 min | 54.5 min | 43-cycle steps in place of 56; dummy fingers out |
-| agree, 3 runs | 39.1 min | gone | the model is held to the channel's own run |
-| count, 3 runs | 25.8 min | 30.3 min | dummy fingers out; the rise was not looked into |
-| wake, 3 runs | 19.8 min | 17.9 min | dummy fingers out |
-| model, 3 runs | 9.6 min | 5.9 min | the sweep moved to `colmox/sweep.py`; the fall was not looked into |
-| idac, 20 runs | 7.2 min | 8.2 min | |
-| flow | 3.5 min | 2.4 min | 35 % utilisation (`doc/notes/flow-router-utilisation.md`) |
+| bench | 24a46d0 | 7652246 | f103617 | what changed |
+|---|---|---|---|---|
+| channel, 3 runs | 80.7 min (1.83, 1.92, 1.65 CPU-s a cycle, 829 to 837 cycles) | 61.2 min (1.50, 1.59, 1.40 CPU-s a cycle, 754 to 767 cycles), the model's block simulations included | 49.6 min (1.18, 1.28, 1.25 CPU-s a cycle) | shorter calibration; the array less its dummy fingers; the model's block simulations moved in |
+| calib, 9 runs | 73.8 min | 54.5 min | 44.5 min | 43-cycle steps in place of 56; dummy fingers out |
+| agree, 3 runs | 39.1 min | gone | gone | the model is held to the channel's own run |
+| count, 3 runs | 25.8 min | 30.3 min | 24.6 min | dummy fingers out; the rise was not looked into |
+| wake, 3 runs | 19.8 min | 17.9 min | 8.1 min | dummy fingers out |
+| model, 3 runs | 9.6 min | 5.9 min | 2.6 min | the sweep moved to `colmox/sweep.py`; the fall was not looked into |
+| idac, 20 runs | 7.2 min | 8.2 min | 2.9 min | |
+| flow | 3.5 min | 2.4 min | 3.4 min | 35 % utilisation (`doc/notes/flow-router-utilisation.md`) |
 
 The channel bench is the longest run and sets the wall time: it started 6.5 minutes into the
 macro's benches, once signoff had started the calib and count runs, and ended last.

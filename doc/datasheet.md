@@ -117,32 +117,32 @@ during the hold) sits beside those of the specification. Where a row has a sweep
 given in its order (10 k, 100 k and 320 kOhm for the residual; 10 k and 320 kOhm for the VDAC
 buffer).
 
-<!-- results: written by doc/table.py from the CI run of ff12bb7; do not edit -->
+<!-- results: written by doc/table.py from the CI run of f103617; do not edit -->
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| residual | at most 100 nA | 15.62 / 22.195 / 29.11 | 23.51 / 37.282 / 24.526 | 26.27 / 23.109 / 28.413 | schematic, array extracted |
+| residual | at most 100 nA | 15.63 / 22.21 / 29.093 | 23.51 / 37.279 / 24.527 | 26.27 / 23.106 / 28.406 | schematic, array extracted |
 | count_tt | 191 to 193 counts | 192 |  |  | schematic, array extracted |
-| count | 190 to 194 counts | 192 | 191 | 192 | schematic, array extracted |
-| channel_tt | at most 2 counts | 0.018172 |  |  | schematic, array extracted |
-| channel | at most 3 counts | 0.018172 | 0.22297 | 0.25383 | schematic, array extracted |
-| idac_dnl | at most 0.5 LSB | 0.403 (worst of 20 samples) |  |  | schematic, array extracted |
-| idac_inl | at most 1 LSB | 0.61 (worst of 20 samples) |  |  | schematic, array extracted |
+| count | 190 to 194 counts | 192 | 192 | 192 | schematic, array extracted |
+| channel_tt | at most 2 counts | 0.017958 |  |  | schematic, array extracted |
+| channel | at most 3 counts | 0.017958 | 0.22297 | 0.25405 | schematic, array extracted |
+| idac_dnl | at most 0.5 LSB | 0.41582 (worst of 20 samples) |  |  | schematic, array extracted |
+| idac_inl | at most 1 LSB | 0.4869 (worst of 20 samples) |  |  | schematic, array extracted |
 | ota_gain | at least 60 dB | 83.082 | 83.282 | 81.684 | schematic |
 | ota_pm | at least 55 deg | 130.82 | 120.22 | 141.71 | schematic |
 | vbuf_pm | at least 45 deg | 82.072 / 66.523 | 78.25 / 69.871 | 80.13 / 63.483 | schematic |
 | wakeup | at most 20 us | 11.999 | 11.999 | 11.999 | schematic, array extracted |
-| pd_current | at most 1 uA |  |  | 0.0097392 | schematic, array extracted |
+| pd_current | at most 1 uA |  |  | 0.0096376 | schematic, array extracted |
 | supply | at most 80 uA | 42.337 |  |  | schematic, array extracted |
 | model_agreement | at most 2 counts | 1 | 1 | 0 | model against the channel bench's transistors (schematic, array extracted) |
-| model_resistance_error (stretch) | at most 0.1 % | 0.16229 | 0.22427 | 0.13969 | model, block parameters at the corner |
+| model_resistance_error (stretch) | at most 0.1 % | 0.16229 | 0.1621 | 0.13969 | model, block parameters at the corner |
 | noise (stretch) | at most 0.5 nA | 0.50477 | 0.54399 | 0.48237 | schematic, array extracted, .noise estimate |
 | seq_bench | at most 0 | 0 |  |  | RTL in Icarus |
 | seq_checks | at least 1 | 377 |  |  | RTL in Icarus |
 | seq_reset | at most 0 | 0 |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  | OpenROAD flow, sky130hd |
-| flow_setup | at least 0 ns | 297.5 |  |  | OpenROAD flow, sky130hd |
-| flow_hold | at least 0 ns | 0.2026 |  |  | OpenROAD flow, sky130hd |
+| flow_setup | at least 0 ns | 297.51 |  |  | OpenROAD flow, sky130hd |
+| flow_hold | at least 0 ns | 0.2086 |  |  | OpenROAD flow, sky130hd |
 | flow_derate | at least 5 % | 5 |  |  | OpenROAD flow, sky130hd |
 | flow_period | at most 1000 ns | 1000 |  |  | OpenROAD flow, sky130hd |
 | reset_release | at most 12 us | 11.501 | 11.502 | 11.501 | schematic, array extracted |
@@ -150,15 +150,15 @@ buffer).
 | wake_top_below | at most 20 mV | 8.8252 | 11.128 | 9.9233 | schematic, array extracted |
 | start_during_hold | at most 0 | 0 |  |  | RTL in Icarus |
 | start_during_hold_checks | at least 10 | 70 |  |  | RTL in Icarus |
-| idac_wander | at most 10 nA | 6.3953 |  |  | schematic, array extracted |
+| idac_wander | at most 10 nA | 6.4026 |  |  | schematic, array extracted |
 | fbdac_source_tt | 1.994 to 2.006 uA | 2.0011 |  |  | schematic, array extracted |
 | fbdac_source | 1.984 to 2.016 uA | 2.0011 | 1.998 | 2.0016 | schematic, array extracted |
 | fbdac_sink_tt | 1.994 to 2.006 uA | 1.9999 |  |  | schematic, array extracted |
 | fbdac_sink | 1.984 to 2.016 uA | 1.9999 | 1.9975 | 2 | schematic, array extracted |
-| fbdac_source_samples | 1.96 to 2.04 uA | 2.05 (worst of 20 samples) |  |  | schematic, array extracted, 20 mismatch samples |
-| fbdac_sink_samples | 1.96 to 2.04 uA | 2.05 (worst of 20 samples) |  |  | schematic, array extracted, 20 mismatch samples |
-| array_dnl | at most 0.5 LSB | 0.404 (worst of 20 samples) |  |  | extracted array |
-| array_inl | at most 1 LSB | 0.563 (worst of 20 samples) |  |  | extracted array |
+| fbdac_source_samples | 1.96 to 2.04 uA | 2.044 (worst of 20 samples) |  |  | schematic, array extracted, 20 mismatch samples |
+| fbdac_sink_samples | 1.96 to 2.04 uA | 2.0419 (worst of 20 samples) |  |  | schematic, array extracted, 20 mismatch samples |
+| array_dnl | at most 0.5 LSB | 0.40413 (worst of 20 samples) |  |  | extracted array |
+| array_inl | at most 1 LSB | 0.56314 (worst of 20 samples) |  |  | extracted array |
 
 <!-- end of results -->
 

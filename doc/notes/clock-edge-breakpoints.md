@@ -87,4 +87,8 @@ after 100 us. Found from ngspice's warnings of non-increasing PWL points in the 
 longer ramp; no count, code or decision had shown it.
 
 **Fix.** Times are written to 0.1 ns without an exponent, and a test checks that the corners of an
-edge near 2 ms come out distinct and in order.
+edge near 2 ms come out distinct and in order. The count bench at tt, run by hand one after the
+other on this machine with nothing else running, took 330 CPU-s with the old clock (deck of commit
+c5d6a89) and 374 CPU-s with the mended one (`signoff sim ... count --corner tt -j 1`), 13 % more,
+and counted 192 in both. The same old deck had taken 208 CPU-s two hours earlier on the same
+machine, so single timings here move by more than that difference between hours.
