@@ -73,7 +73,7 @@ cycle. COUNT holds the ones, so that
 
 For example, with the IDAC at code 146 (14.60 uA) and a 10 kOhm sensor at VDAC code 12 (1.046 V,
 14.63 uA), I_in is about 0.02 uA and a 256-cycle conversion counts 129 (the channel bench at tt in
-the CI run of 7652246: the transistors, schematic with the array extracted, calibrated to code 146
+the CI run of f103617: the transistors, schematic with the array extracted, calibrated to code 146
 and counted 129, and the model counted 130 at that code). A readout works in the units of
 the two DACs, which copy the same bias: the baseline current is CAL x 100 nA plus the first
 conversion's I_in, and a gas step moves the conductance by the change of I_in over SNS_TOP less
@@ -87,8 +87,9 @@ measurement.
 
 ## Key figures
 
-Typical corner (tt, 1.8 V, 27 C) unless a corner is named, from the CI run of 7652246, like
-every figure in this datasheet.
+Typical corner (tt, 1.8 V, 27 C) unless a corner is named, from the CI run of f103617, like
+every figure in this datasheet except the spread over mismatch samples, which comes from the
+mismatch record (`doc/mismatch.md`, commit c5d6a89, the same circuit).
 
 | figure | value | view |
 |---|---|---|
@@ -96,14 +97,16 @@ every figure in this datasheet.
 | one count | 15.6 nA at N = 256, 0.976 nA at N = 4096 | model, tt block parameters |
 | input-referred noise, 4096 cycles at 100 kOhm | 0.50 nA (.noise), 0.53 nA (drawn in the model) | schematic, array extracted; model. Both are estimates from .noise |
 | dynamic range, 2 uA over noise and quantisation at N = 4096 | 70.4 dB | model, estimate from .noise |
-| largest resistance error, 10 k to 320 kOhm, 0.1 to 10 % change | 0.16 % at tt, 0.22 % at ss_cold | model, noise drawn |
+| largest resistance error, 10 k to 320 kOhm, 0.1 to 10 % change | 0.16 % at tt and at ss_cold | model, noise drawn |
 | baseline currents that the IDAC cancels | 0 to 25.5 uA in 100 nA steps; the VDAC code keeps it at or below 15 uA | design |
 | calibration time | at most 344 cycles | RTL |
 | conversion time | N + 2 cycles, after the 7-cycle hold on a wake-up | RTL |
-| VDDA current while converting, less sensor and IDAC | 35.3 uA | schematic, array extracted |
-| VDDA current in power-down, CLK running | 0.006 uA at ff_hot | schematic, array extracted |
-| wake-up to the first valid decision | 19.999 us at every corner | schematic, array extracted |
-| sequencer | 509 standard cells and 168 taps, 5,729 um2 on sky130hd (47 % of its core), routed with no violation | OpenROAD flow |
+| VDDA current while converting, less sensor and IDAC | 42.3 uA | schematic, array extracted |
+| VDDA current in power-down, CLK running | 0.0096 uA at ff_hot | schematic, array extracted |
+| wake-up to the first valid decision | 11.999 us at every corner; the reset opens 11.5 us after PD falls | schematic, array extracted |
+| feedback DAC source and sink, 20 mismatch samples | 1.9678 to 2.0440 uA and 1.9656 to 2.0419 uA (sigma 1.08 and 0.99 %; the IDAC reference's common part 0.81 %) | schematic, array extracted |
+| 256-cycle count of 1.000 uA, 20 mismatch samples | 190 to 193 | schematic, array extracted |
+| sequencer | design area 5,589 um2 on sky130hd, 46 % utilisation in the final report, with 168 taps, routed with no violation | OpenROAD flow |
 
 ## Results
 
@@ -191,9 +194,10 @@ buffer's loop at its lowest-margin code and sensor, at the three corners.
 
 ![wake-up](plots/wake.png)
 
-A wake-up at tt with a conversion requested as PD falls: the VDAC buffer brings SNS_TOP to its
-level within 5 us, the IDAC takes its code as the measurement starts at the end of the hold, and
-the integrator's reset opens at 17.5 us. The first valid decision comes at 19.999 us.
+A wake-up at tt with a conversion requested as PD falls: the IDAC takes its code as soon as START
+is taken and conducts once its gate line has started, about 3 us after PD falls; SNS_TOP waits at
+VDDA and the VDAC buffer brings it down onto its level by 5 us, at most 8.8 mV below it on the way;
+the integrator's reset opens at 11.5 us, and the first valid decision comes at 11.999 us.
 
 ![noise](plots/noise.png)
 
