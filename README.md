@@ -105,10 +105,11 @@ each outside the 2 % rows. The channel over five samples chose codes 142 to 150 
 ideal count difference of the -10 % step by 0.27 to 2.27 counts; the model on each of the 20
 samples' block parameters counted 190 to 193 and missed the step by 0.13 to 2.19 counts. The comparator's block deck reads offsets to +-22 mV with a coarse and a fine ramp
 (doc/notes/comparator-offset-range.md), and over the record's 20 samples it read -10.8 to 7.3 mV.
-The crossings record was made again on commit 5d737c0 (the design of the CI run of ff12bb7): at the
-five crossings of the specification's ranges every block's shortest bench holds its rows. The
-wake-up reads 11.999 us at all five, SNS_TOP goes at most 12.4 mV below its level, and the counts
-read 191 and 192.
+The crossings record was made again on commit dbec541 (the circuit and benches of the CI run of
+f103617): at the five crossings of the specification's ranges every block's shortest bench holds
+its rows. The wake-up reads 11.999 us at all five, the reset opens at 11.50 us, SNS_TOP goes at
+most 12.4 mV below its level, the counts read 191 and 192, and the IDAC's DNL and INL stay within
+0.49 and 0.57 LSB over 20 samples at each crossing.
 
 Tools the project needs, all on the PATH: `signoff` (the project's sign-off), ngspice 45 with
 XSPICE and `vlnggen`, xschem, Magic, Verilator, Icarus Verilog, OpenROAD and Yosys with
