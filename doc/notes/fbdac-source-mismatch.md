@@ -126,3 +126,16 @@ VSSA and its threshold rises with body effect, by an amount that moves with the 
 spread of the ratio between corners means no count of stacks holds 0.3 % at tt and 0.8 % at every
 corner, and the sink would no longer follow the IDAC's unit over temperature. The schematic is
 back to 20 single unit fingers; the row stays unmet.
+
+## Source: a two-high stack of the source device, tried
+
+**Tried, not kept.** The source device MSRC as two lvt devices in series, each W 60, L 20 um, nf
+16, under the same VGP: four times MSRC's gate area, so its part of the pair's offset halves, and
+VGP carries 8.7 pF more. The fbdac bench (`signoff sim signoff/colmox.toml fbdac --samples 20`, on
+commit f94389f with the schematic changed in the working tree only) read 1.9464, 1.9477 and
+1.9352 uA at tt, ss_cold and ff_hot: the stack gives 2.7, 2.6 and 3.3 % less than the single
+device against the single-device diode, a spread of 0.7 % between corners that leaves little of
+the 0.8 % row once the width is trimmed at tt. Over the 20 samples the source spread 0.94 % sigma
+against 1.08 %, with every draw moved by the added device (the sink, unchanged, read 1.13 % on the
+new draws against 0.99 %), so the gain is small against the reference's 0.81 %. The schematic was
+left as it is; the wake-up with the larger VGP was not run.
