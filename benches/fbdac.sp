@@ -11,16 +11,17 @@ vboost boost 0 0
 vbench vbench 0 1.8
 ibias vbench ibias 1u
 ribias vbench ibias 10g
-xbias vdda 0 ibias pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
+xref vdda 0 ibias pdb vgn colmox_ref_mirror
+xbias vdda 0 vgn pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
 
 * IDAC off, on the same node, so that its switches' leakage counts
 vlow low 0 0
-xidac vdda 0 ibias vcn low low low low low low low low sns_bot colmox_idac
+xidac vdda 0 vgn vcn low low low low low low low low sns_bot colmox_idac
 
 * retiming flop, steering drivers and the DAC, as in the integrator
 xret vdda 0 vcnf vcpf pdb phi2 q fb_en fb_src rst_in bit rsti rstib src_out src_dump snk_out snk_dump
 + colmox_retime
-xfb vdda 0 ibias vgp src_out src_dump snk_out snk_dump sns_bot colmox_fbdac
+xfb vdda 0 vgn vgp src_out src_dump snk_out snk_dump sns_bot colmox_fbdac
 cw_src_out src_out 0 5f
 cw_src_dump src_dump 0 5f
 cw_snk_out snk_out 0 5f

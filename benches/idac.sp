@@ -11,8 +11,9 @@ vboost boost 0 0
 vbench vbench 0 1.8
 ibias vbench ibias 1u
 ribias vbench ibias 10g
-xbias vdda 0 ibias pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
-xidac vdda 0 ibias vcn c7 c6 c5 c4 c3 c2 c1 c0 out colmox_idac
+xref vdda 0 ibias pdb vgn colmox_ref_mirror
+xbias vdda 0 vgn pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
+xidac vdda 0 vgn vcn c7 c6 c5 c4 c3 c2 c1 c0 out colmox_idac
 
 * the integrator's virtual ground
 vout out 0 0.9

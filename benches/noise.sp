@@ -21,8 +21,9 @@ vpdb pdb 0 {vdd}
 vboost boost 0 0
 vclk clk 0 0
 vlow low 0 0
-xbias vdda 0 ibias pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
-xint vdda 0 ibias vgp vcnf vcpf vref sns_bot int clk pd pdb low low low bit colmox_integrator
+xref vdda 0 ibias pdb vgn colmox_ref_mirror
+xbias vdda 0 vgn pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
+xint vdda 0 vgn vgp vcnf vcpf vref sns_bot int clk pd pdb low low low bit colmox_integrator
 
 * VDAC code 31 (1.4 V) and IDAC code 50 for the 5 uA baseline of 100 kOhm
 vc4 vcode4 0 {vdd}
@@ -30,7 +31,7 @@ vc3 vcode3 0 {vdd}
 vc2 vcode2 0 {vdd}
 vc1 vcode1 0 {vdd}
 vc0 vcode0 0 {vdd}
-xvdac vdda 0 ibias vref pd pdb vcode4 vcode3 vcode2 vcode1 vcode0 sns_top colmox_vdac
+xvdac vdda 0 vgn vref pd pdb vcode4 vcode3 vcode2 vcode1 vcode0 sns_top colmox_vdac
 vd7 d7 0 0
 vd6 d6 0 0
 vd5 d5 0 {vdd}
@@ -39,7 +40,7 @@ vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 {vdd}
 vd0 d0 0 0
-xidac vdda 0 ibias vcn d7 d6 d5 d4 d3 d2 d1 d0 sns_bot colmox_idac
+xidac vdda 0 vgn vcn d7 d6 d5 d4 d3 d2 d1 d0 sns_bot colmox_idac
 
 * sensor, and the input current source that the noise is referred to
 rsensor sns_top sns_bot 100k
@@ -52,7 +53,7 @@ lbias int sns_bot 1e12
 .control
 * .noise needs a true operating point: the gate line near 0.66 V and INT near VREF
 op
-let gate_line = v(ibias)
+let gate_line = v(vgn)
 let int_offset = abs(v(int) - 0.9)
 echo "op_gate_line_v = $&gate_line"
 echo "op_int_offset_v = $&int_offset"

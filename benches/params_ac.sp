@@ -20,8 +20,9 @@ vpdb pdb 0 {vdd}
 vboost boost 0 0
 vclk clk 0 0
 vlow low 0 0
-xbias vdda 0 ibias pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
-xint vdda 0 ibias vgp vcnf vcpf vref sns_bot int clk pd pdb low low low bit colmox_integrator
+xref vdda 0 ibias pdb vgn colmox_ref_mirror
+xbias vdda 0 vgn pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
+xint vdda 0 vgn vgp vcnf vcpf vref sns_bot int clk pd pdb low low low bit colmox_integrator
 
 * the channel bench's sensor (VDAC code 12, 10 kOhm) at IDAC code 150
 vc4 vcode4 0 0
@@ -29,7 +30,7 @@ vc3 vcode3 0 {vdd}
 vc2 vcode2 0 {vdd}
 vc1 vcode1 0 0
 vc0 vcode0 0 0
-xvdac vdda 0 ibias vref pd pdb vcode4 vcode3 vcode2 vcode1 vcode0 sns_top colmox_vdac
+xvdac vdda 0 vgn vref pd pdb vcode4 vcode3 vcode2 vcode1 vcode0 sns_top colmox_vdac
 vd7 d7 0 {vdd}
 vd6 d6 0 0
 vd5 d5 0 0
@@ -38,7 +39,7 @@ vd3 d3 0 0
 vd2 d2 0 {vdd}
 vd1 d1 0 {vdd}
 vd0 d0 0 0
-xidac vdda 0 ibias vcn d7 d6 d5 d4 d3 d2 d1 d0 sns_bot colmox_idac
+xidac vdda 0 vgn vcn d7 d6 d5 d4 d3 d2 d1 d0 sns_bot colmox_idac
 rsensor sns_top sns_bot 10k
 csensor sns_top sns_bot 20p
 iin 0 sns_bot dc 0 ac 0

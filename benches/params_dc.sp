@@ -14,11 +14,12 @@ rref vref_src vref 1k
 vbench vbench 0 1.8
 ibias vbench ibias 1u
 ribias vbench ibias 10g
-xbias vdda 0 ibias pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
+xref vdda 0 ibias pdb vgn colmox_ref_mirror
+xbias vdda 0 vgn pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
 
 * IDAC into the held virtual ground. Steps 0 to 15 set the upper nibble alone (codes 0, 16 ..
 * 240), steps 16 to 19 the binary cells alone (codes 1, 2, 4, 8).
-xidac vdda 0 ibias vcn c7 c6 c5 c4 c3 c2 c1 c0 out colmox_idac
+xidac vdda 0 vgn vcn c7 c6 c5 c4 c3 c2 c1 c0 out colmox_idac
 vout out 0 0.9
 .func code_at(step) {step < 15.5 ? 16*step : 2**(step - 16)}
 vstep step 0 0
@@ -34,7 +35,7 @@ bc1 c1 0 v={vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
 bc0 c0 0 v={vdd}*(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))
 
 * VDAC with the 10 kOhm sensor to its own held virtual ground
-xvdac vdda 0 ibias vref pd pdb v4 v3 v2 v1 v0 sns_top colmox_vdac
+xvdac vdda 0 vgn vref pd pdb v4 v3 v2 v1 v0 sns_top colmox_vdac
 rsensor sns_top bot 10k
 vbot bot 0 0.9
 vvcode vcode 0 0

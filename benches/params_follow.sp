@@ -17,11 +17,12 @@ cref vref 0 10p
 vbench vbench 0 1.8
 ibias vbench ibias 1u
 ribias vbench ibias 10g
-xbias vdda 0 ibias pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
+xref vdda 0 ibias pdb vgn colmox_ref_mirror
+xbias vdda 0 vgn pd pdb boost vgp vcn vcp vcnf vcpf colmox_bias
 
 * VDAC code 12, IDAC code 150, 10 kOhm sensor with its shunt capacitance
-xvdac vdda 0 ibias vref pd pdb low vdd_code vdd_code low low sns_top colmox_vdac
-xidac vdda 0 ibias vcn vdd_code low low vdd_code low vdd_code vdd_code low idac_out colmox_idac
+xvdac vdda 0 vgn vref pd pdb low vdd_code vdd_code low low sns_top colmox_vdac
+xidac vdda 0 vgn vcn vdd_code low low vdd_code low vdd_code vdd_code low idac_out colmox_idac
 vlow low 0 0
 vhigh vdd_code 0 {vdd}
 vidac idac_out sns_bot 0

@@ -21,13 +21,15 @@ xbsrc FB_SRC VSSA VSSA VDDA VDDA SRC_A sky130_fd_sc_hd__buf_1
 xbboost BOOST VSSA VSSA VDDA VDDA BOOST_A sky130_fd_sc_hd__buf_1
 
 * blocks
-xbias VDDA VSSA IBIAS PD_A PDB_A BOOST_A VGP VCN VCP VCNF VCPF colmox_bias
-xidac VDDA VSSA IBIAS VCN C7 C6 C5 C4 C3 C2 C1 C0 SNS_BOT colmox_idac
-xint VDDA VSSA IBIAS VGP VCNF VCPF VREF SNS_BOT INT CLK PD_A PDB_A EN_A SRC_A RST_A BIT colmox_integrator
-xvdac VDDA VSSA IBIAS VREF PD_A PDB_A VCODE4 VCODE3 VCODE2 VCODE1 VCODE0 SNS_TOP colmox_vdac
+xref VDDA VSSA IBIAS PDB_A VGN colmox_ref_mirror
+xbias VDDA VSSA VGN PD_A PDB_A BOOST_A VGP VCN VCP VCNF VCPF colmox_bias
+xidac VDDA VSSA VGN VCN C7 C6 C5 C4 C3 C2 C1 C0 SNS_BOT colmox_idac
+xint VDDA VSSA VGN VGP VCNF VCPF VREF SNS_BOT INT CLK PD_A PDB_A EN_A SRC_A RST_A BIT colmox_integrator
+xvdac VDDA VSSA VGN VREF PD_A PDB_A VCODE4 VCODE3 VCODE2 VCODE1 VCODE0 SNS_TOP colmox_vdac
 
 * wire loads: 2 fF + 0.1 fF/um
-cw_ibias IBIAS VSSA 52f
+cw_ibias IBIAS VSSA 12f
+cw_vgn VGN VSSA 52f
 cw_vgp VGP VSSA 32f
 cw_vcn VCN VSSA 32f
 cw_vcp VCP VSSA 32f
