@@ -238,13 +238,12 @@ work, and the last column says so where nothing covers the case yet.
        of the project's own over 20 samples, every sample within 2 %.
      - The source's chain is an 80-finger copy of VGN into a low-Vt mirror at L 20 um and 0.26 V
        overdrive (note on the feedback DAC source's spread). Rows ``fbdac_source_samples`` and
-       ``fbdac_sink_samples`` on the fbdac bench over 20 samples: the source spread fell from
-       2.2 % to 1.1 % sigma (1.9678 to 2.0440 uA), but one source and one sink sample lie
-       outside 2 %, because the IDAC reference adds 0.81 % sigma to both; both rows stand in
-       ``signoff/pending``, and a stacked sink was tried and dropped (note on the feedback DAC
-       source's spread). The mismatch record, made on commit c5d6a89, reads counts of 190 to
-       193 over 20 samples, count errors of 0.27 to 2.27 for the -10 % step in the channel over
-       five samples, and 0.13 to 2.19 in the model over the 20.
+       ``fbdac_sink_samples`` on the fbdac bench over 20 samples. The source spread fell from
+       2.2 % to 1.1 % sigma, but one sample each of the source and the sink stayed outside 2 %
+       until the IDAC reference grew from 10 to 40 fingers (case 30). The mismatch record on
+       commit c5d6a89, made before that, reads counts of 190 to 193 over 20 samples, count errors
+       of 0.27 to 2.27 for the -10 % step in the channel over five samples, and 0.13 to 2.19 in
+       the model over the 20.
    * - 21
      - Wake-up reads 19.999 us against 20 at every corner, set by the sequencer: the IDAC gets its
        code only when the hold ends, SNS_BOT sits 60 mV above VREF through the hold, and SNS_TOP
@@ -315,9 +314,9 @@ work, and the last column says so where nothing covers the case yet.
      - serious
      - The limit is 2 %, the reference is not grown, and the PMOS stage is matched by overdrive;
        a larger line gets a start path before the hold is chosen.
-     - The reference is not grown and the PMOS stage is matched by overdrive, but at L 20 um
-       and through an 8 uA copy, so VGP carries 14.5 pF; the wake bench settles it within the
-       7-cycle hold (rows as case 21). The 2 % rows stand in ``signoff/pending`` (case 20).
+     - The PMOS stage is matched by overdrive at L 20 um and through an 8 uA copy, so VGP
+       carries 14.5 pF; the wake bench settles it within the 7-cycle hold (rows as case 21). The
+       reference did grow later, after the review of the channel through mismatch (case 30).
    * - 28
      - In a low current range the leakage into SNS_BOT (72 pA at ff_hot) does not scale down and
        becomes a 1.4 % gain error at 100 MOhm.
@@ -332,3 +331,57 @@ work, and the last column says so where nothing covers the case yet.
      - SNS_TOP must stay within 20 mV below its level on the way up instead.
      - The buffer's output gate is held at VREF in power-down, so SNS_TOP waits at VDDA and comes
        down onto its level; row ``wake_top_below`` at every corner.
+
+Review of the channel through mismatch
+--------------------------------------
+
+The channel was reviewed once more from a CI run on a clean clone of a5cd2e1, the mismatch and
+crossings records, and channel runs at operating points that CI does not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 30
+     - The feedback DAC's 2 % window also holds the IDAC reference's spread: the 10-finger
+       diode gives 0.81 % sigma, common to the IDAC and both DACs, against 0.55 and 0.63 % of
+       the source's and sink's own chains, so one sample in 20 of each misses.
+     - moderate
+     - The reference may grow to 40 fingers at the unit current, fed 4 uA by a 1:4 mirror of
+       IBIAS in strong inversion.
+     - VGN is set by the array's 10 reference fingers and 30 copies of the unit finger beside
+       the array, fed 4 uA by ``colmox_ref_mirror`` (note on the reference grown to 40 fingers).
+       Rows ``fbdac_source_samples`` and ``fbdac_sink_samples`` on the fbdac bench over 20
+       samples; wake-up rows at every corner. Forty fingers drawn in the array's centre were
+       tried and not kept, because the array's DNL read 0.519 LSB on the moved draws.
+   * - 31
+     - The channel bench's model and its follow run take VCODE, the sensor and the IDAC code
+       from constants in ``colmox/blocks.py``, so the deck run at another operating point reads
+       model_agreement far off.
+     - moderate
+     - The deck prints its operating point, and the model takes it from the run.
+     - Not built yet.
+   * - 32
+     - The mismatch record's channel table marks no miss against the channel row's tt limit.
+     - minor
+     - Mark each sample against the tt limit, with the cause of any miss.
+     - Not built yet.
+   * - 33
+     - A low current range with C_int 78 fF and the sensor's 20 pF on SNS_BOT has a feedback
+       factor near 1/270 and a time constant near 0.5 us in a 1 us cycle.
+     - serious
+     - Settling of SNS_BOT and INT before each strobe and the loop's phase margin as rows of the
+       low range.
+     - Not built yet (the low range).
+   * - 34
+     - Budgets in absolute CPU-minutes can't be judged across machines, which differ by 1.75
+       times on the same commit.
+     - moderate
+     - Budgets are ratios to the CI of a5cd2e1 on the same machine.
+     - ``.ci/run`` on a5cd2e1 and on the new commit on one machine, quoted in the README.
+

@@ -21,15 +21,15 @@ gives every row at every corner with its view, and the curves.
 VCODE ─┤  + vdac_buffer ── SNS_TOP ─[sensor]─ SNS_BOT ─┬─┤├─┬── INT ─► comparator ─► retime ─► BIT
        │                                        │      └ ota ┘ (+ in VREF)  phi1 CLK↑     phi2 CLK↓  │
        │                          IDAC sinks I_idac    fbdac ±2 uA ◄── BIT, FB_EN, FB_SRC           │
-IBIAS ─► idac_array reference ─► bias copies    ▲                                                 ▼
+IBIAS ─► ref_mirror 1:4 ─► VGN ─► bias copies   ▲                                                 ▼
          for fbdac, ota, vdac_buffer            └─ IDAC code, RST_INT, BOOST ◄─ colmox_seq (RTL) ◄─ START MODE LEN ICODE PD RST_N
                                                                                      └─► DONE COUNT CAL
 ```
 
 ## Results
 
-Every figure below comes from the CI run of f103617 (`.ci/run` on a clean clone with an empty
-HOME), which ended in SIGNOFF PASS for the drawn array and in SIGNOFF OPEN for the macro, with only the rows of `signoff/pending` failing. The transistor rows run
+Every figure below comes from the CI run of 7cf545c (`.ci/run` on a clean clone with an empty
+HOME), which ended in SIGNOFF PASS for the drawn array and for the macro. The transistor rows run
 on schematics with junction areas and estimated wire loads, with the IDAC unit array extracted
 from its layout (capacitance only) in every bench that holds it. The model rows run the Python
 model on parameters from block simulations at the same corner in the same run. The datasheet
@@ -38,48 +38,50 @@ model on parameters from block simulations at the same corner in the same run. T
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 15.6 / 22.2 / 29.1 nA | 23.5 / 37.3 / 24.5 nA | 26.3 / 23.1 / 28.4 nA | transistors |
-| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 192 | 192 | transistors |
-| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 0.02 | 0.22 | 0.25 | transistors |
-| model against transistors, the larger difference of the two 256-cycle counts at 10 kOhm before and after a -10 % step, on the channel bench's own run and its calibrated code | at most 2 counts apart | 1 (model 130, 233 against 129, 233) | 1 (125, 229 against 126, 230) | 0 (125, 229) | model and transistors |
-| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.42 / 0.49 LSB | | | array extracted |
+| residual after calibration, 10 k / 100 k / 320 kOhm | at most 100 nA | 16.7 / 22.7 / 28.9 nA | 11.8 / 42.7 / 22.7 nA | 26.9 / 20.2 / 29.4 nA | transistors |
+| 256-cycle ones count, 1.000 uA in, IDAC off | 192 +/- 1 at tt, +/- 2 at every corner | 192 | 191 | 191 | transistors |
+| whole channel, error of the count difference for a -10 % step at 10 kOhm | at most 2 at tt, 3 at every corner | 1.03 | 0.22 | 0.23 | transistors |
+| model against transistors, the larger difference of the two 256-cycle counts at 10 kOhm before and after a -10 % step, on the channel bench's own run and its calibrated code | at most 2 counts apart | 0 (130, 233) | 1 (model 126, 230 against 127, 231) | 0 (131, 235) | model and transistors |
+| IDAC DNL / INL, 20 mismatch samples, in the macro's IDAC bench | at most 0.5 / 1 LSB | 0.34 / 0.62 LSB | | | array extracted |
 | array DNL / INL, the array alone, 20 mismatch samples | at most 0.5 / 1 LSB | 0.40 / 0.56 LSB | | | extracted array, DRC clean and LVS match |
+| feedback DAC source and sink over 20 mismatch samples (project's own rows) | 1.96 to 2.04 uA | 1.9761 to 2.0169 / 1.9727 to 2.0224 uA | | | transistors |
 | integrator amplifier DC gain | at least 60 dB | 83.1 dB | 83.3 dB | 81.7 dB | schematic |
 | integrator loop phase margin, upper crossing | at least 55 deg | 131 deg | 120 deg | 142 deg | schematic |
 | VDAC buffer phase margin, 10 k / 320 kOhm | at least 45 deg | 82 / 67 deg | 78 / 70 deg | 80 / 63 deg | schematic |
 | wake-up, PD falling to the first valid decision | at most 20 us | 11.999 us | 11.999 us | 11.999 us | transistors |
-| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.0096 uA | transistors |
-| supply current less sensor and IDAC, converting | at most 80 uA at tt | 42.3 uA | | | transistors |
+| power-down current, CLK running | at most 1 uA at ff_hot | | | 0.0100 uA | transistors |
+| supply current less sensor and IDAC, converting | at most 80 uA at tt | 50.3 uA | | | transistors |
 | sequencer bench: failures, checks; reset test: unknown outputs | 0; at least 1; 0 | 0; 377; 0 | | | RTL in Icarus |
 | sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.209 ns | | | OpenROAD flow, sky130hd |
-| input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.505 nA | 0.544 nA | 0.482 nA | transistors, .noise |
-| resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.16 % | 0.16 % | 0.14 % | model |
-| CI cost: CPU time and wall time on 8 cores; the channel bench's CPU-s a clock cycle | at most 75 CPU-minutes and 30 minutes; 0.3 CPU-s a cycle | 147.5 CPU-minutes and 29.1 minutes (CI run of f103617); 1.18 CPU-s a cycle | 1.28 CPU-s a cycle | 1.25 CPU-s a cycle | `.ci/run` and the channel bench; missed, in `signoff/pending` |
+| input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.367 nA | 0.384 nA | 0.361 nA | transistors, .noise |
+| resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.114 % | 0.129 % | 0.133 % | model |
+| CI cost on 8 cores, against the CI of a5cd2e1 on the same machine; the channel bench's CPU-s a clock cycle | as a5cd2e1's CI after this addition, 1.75 times CPU and 1.45 times wall with the later work in; 0.3 CPU-s a cycle | 89.2 CPU-minutes and 19.2 minutes, 1.25 and 1.23 times a5cd2e1's 71.5 and 15.6 run two hours earlier; 0.74 CPU-s a cycle | 0.78 CPU-s a cycle | 0.70 CPU-s a cycle | `.ci/run` and the channel bench; the cycle figure missed, in `signoff/pending` |
 
 Rows of the project's own hold too: the feedback DAC's source and sink currents within 0.3 % of
-2 uA at tt and 0.8 % at every corner (2.0011 and 1.9999 uA at tt, 2.0016 uA at ff_hot at the
-most), the IDAC's cycle-mean wander in the channel (6.4 nA at tt against 10 nA), the reset's
+2 uA at tt and 0.8 % at every corner (2.0008 and 1.9997 uA at tt, 1.9953 uA at ss_cold at the
+least), the IDAC's cycle-mean wander in the channel (0.91 nA at tt against 10 nA), the reset's
 opening 11.5 us after PD falls (against 12 us), the wake-up within 15 us (11.999 us at every
-corner), SNS_TOP at most 8.8, 11.1 and 9.9 mV below its settled level after PD falls (against
-20 mV), and a START in power-down or during the wake-up hold in the RTL. Over 20 mismatch samples
-at tt the feedback source reads 1.9678 to 2.0440 uA and the sink 1.9656 to 2.0419 uA, so one
-sample of each misses the 2 % rows of the project's own; both stand in `signoff/pending`. Split
-with each sample's VGN, the IDAC reference gives 0.81 % sigma to both (it is common to the IDAC and
-both DACs and cancels in a reading) and the source and sink 0.55 and 0.63 % of their own
-(`doc/notes/fbdac-source-mismatch.md`).
+corner), SNS_TOP at most 8.8, 16.5 and 9.9 mV below its settled level after PD falls (against
+20 mV), and a START in power-down or during the wake-up hold in the RTL. The feedback DAC's
+source and sink over 20 mismatch samples stay within 2 % of 2 uA since the IDAC reference grew
+from 10 to 40 unit fingers, fed 4 uA by a cascoded 1:4 mirror of IBIAS
+(`doc/notes/idac-reference-growth.md`). The reference's common part of both went from 0.81 % to
+about 0.45 % sigma (0.41 % from its fingers and 0.17 % from the mirror), for 8 uA more supply.
 
-In the channel bench at tt the calibration chose code 146 and the first conversion began at 217.5
-us, the two conversions counted 129 and 233, INT stayed between 0.78 and 1.01 V, and the measured
-resistance change was -10.01 % for a -10 % step. The channel bench also holds the model to its own
-run: at that code the model counted 130 and 233, one count apart, and the model's own calibration
-chose 146 as well (147 and 147 at ss_cold and at ff_hot). In the model at tt a count of a
-4096-cycle conversion is 0.976 nA, the noise drawn from the .noise density gives 0.53 nA rms over a
-conversion at 100 kOhm, and the dynamic range over that and the quantisation is 70.4 dB. The parts
-of SNS_TOP and of the IDAC current that follow the decision move with the integrator's current and
-cancel over a conversion (`doc/notes/model-follow-parts.md`). The largest noise contributors at tt
-are the VDAC buffer's input pair (0.145 nA each) and single fingers of the IDAC array (0.131 nA
-each, which the extraction names by number only). The wake-up reads 11.999 us at every corner:
-the reset opens 11.5 us after PD falls, and the currents and SNS_TOP are settled by 10 to 11 us.
+In the channel bench at tt the calibration chose code 146 and the first conversion began at 218.5
+us, the two conversions counted 130 and 233, INT stayed between 0.78 and 1.01 V, and the measured
+resistance change was -9.91 % for a -10 % step (one count of the first conversion is 0.6 % of the
+difference). The channel bench also holds the model to its own run: at that code the model counted
+130 and 233 as well, and the model's own calibration chose 146 too (147 and 146 at ss_cold and at
+ff_hot, as the transistors did). In the model at tt a count of a 4096-cycle conversion is 0.977
+nA, the noise drawn from the .noise density gives 0.39 nA rms over a conversion at 100 kOhm, and
+the dynamic range over that and the quantisation is 72.4 dB. The parts of SNS_TOP and of the IDAC
+current that follow the decision move with the integrator's current and cancel over a conversion
+(`doc/notes/model-follow-parts.md`). The largest noise contributors at tt are the reference's 30
+copy fingers beside the array (0.179 nA, one device in the schematic), the VDAC buffer's input
+pair (0.145 nA each) and single fingers of the IDAC array (0.105 nA each, which the extraction
+names by number only). The wake-up reads 11.999 us at every corner: the reset opens 11.5 us after
+PD falls, and the currents and SNS_TOP are settled 8 to 11 us after it.
 
 ## Getting started
 
@@ -95,21 +97,20 @@ and `python3 doc/table.py --label "..."` writes its table of results from the sa
 runs the sequencer's OpenROAD flow alone.
 
 `make mismatch` and `make crossings` run the records kept outside CI (`doc/mismatch.md`,
-`doc/crossings.md`), both on the schematics with the IDAC array extracted. The mismatch record
-was made on commit c5d6a89 (the circuit of the CI run below). Over its 20 mismatch samples at tt
-the calibration chose codes 142 to 151 at 10 kOhm with residuals of 0.9 to 35.2 nA, and code 16
-(15 in two samples) at 320 kOhm with 0.8 to 47.5 nA, all within 100 nA. The 256-cycle count of
-1.000 uA read 190 to 193, within the 190 to 194 budget on every sample. The fbdac bench read
-sources of 1.9678 to 2.0440 uA and sinks of 1.9656 to 2.0419 uA (sigma 1.08 and 0.99 %), one of
-each outside the 2 % rows. The channel over five samples chose codes 142 to 150 and missed the
-ideal count difference of the -10 % step by 0.27 to 2.27 counts; the model on each of the 20
-samples' block parameters counted 190 to 193 and missed the step by 0.13 to 2.19 counts. The comparator's block deck reads offsets to +-22 mV with a coarse and a fine ramp
-(doc/notes/comparator-offset-range.md), and over the record's 20 samples it read -10.8 to 7.3 mV.
-The crossings record was made again on commit dbec541 (the circuit and benches of the CI run of
-f103617): at the five crossings of the specification's ranges every block's shortest bench holds
-its rows. The wake-up reads 11.999 us at all five, the reset opens at 11.50 us, SNS_TOP goes at
-most 12.4 mV below its level, the counts read 191 and 192, and the IDAC's DNL and INL stay within
-0.49 and 0.57 LSB over 20 samples at each crossing.
+`doc/crossings.md`), both on the schematics with the IDAC array extracted, and both were made on
+commit 6d78723, the circuit of the CI run of 7cf545c. Over the mismatch record's 20 samples at tt
+the calibration chose codes 143 to 150 at 10 kOhm with residuals of 3.0 to 33.1 nA, and code 16
+(15 in two samples) at 320 kOhm with 1.2 to 75.3 nA, all within 100 nA. The 256-cycle count of
+1.000 uA read 191 to 193, within the 190 to 194 budget on every sample. The fbdac bench read
+sources of 1.9761 to 2.0169 uA and sinks of 1.9727 to 2.0224 uA, every sample within the 2 %
+rows. The channel over five samples chose codes 144 to 150 and missed the ideal count difference of
+the -10 % step by 0.31 to 1.38 counts, and the model on each of the 20 samples' block parameters
+counted 191 to 193 and missed the step by 0.04 to 2.36 counts. The comparator's block deck reads
+offsets to +-22 mV with a coarse and a fine ramp (doc/notes/comparator-offset-range.md), and over
+the record's 20 samples it read -10.8 to 7.3 mV. At the five crossings of the specification's
+ranges every block's shortest bench holds its rows: the wake-up reads 11.999 us at all five, the
+reset opens at 11.50 us, SNS_TOP goes at most 17.6 mV below its level, the counts read 191 and
+192, and the IDAC's DNL and INL stay within 0.40 and 0.72 LSB over 20 samples at each crossing.
 
 Tools the project needs, all on the PATH: `signoff` (the project's sign-off), ngspice 45 with
 XSPICE and `vlnggen`, xschem, Magic, Verilator, Icarus Verilog, OpenROAD and Yosys with
@@ -122,6 +123,11 @@ array's plot uses KLayout's Python module through `$PYTHON_EXE`.
 `signoff/pending` with its reason.
 
 ## Operation
+
+IBIAS enters a long NMOS stack in `colmox_ref_mirror`, and a 1:4 copy of it feeds 4 uA into
+the IDAC's reference, 40 unit fingers (the array's 10 and 30 beside it), whose gate line VGN
+every other bias copies. IBIAS keeps flowing into its stack in power-down, from the bench's
+supply, while the 4 uA leg is switched off and its PMOS gate held at VDDA.
 
 BOOST is armed in power-down and the bias cell gates it with PDB, so as soon as PD falls it
 charges the IDAC gate line and the four cascode lines. A short diode switched in with it takes
@@ -161,7 +167,7 @@ feedback switches half a cycle after the strobe whatever the comparator's resolu
 | VDDA, VSSA | supply | 1.62 to 1.98 V |
 | VDDD, VSSD | supply | sequencer supply, same range |
 | VREF | input | 0.9 V, gates only |
-| IBIAS | input | 1 uA sunk by the macro |
+| IBIAS | input | 1 uA sunk by the macro, in power-down too |
 | PD | input | power-down, active high |
 | CLK | input | 1 MHz |
 | RST_N | input | sequencer reset, active low |
@@ -204,6 +210,11 @@ change has its note in `doc/notes/`.
 - The wake post fits the settled values on the last four decisions over the last 60 of at least
   80 converting cycles, not 100 of 150, so the wake bench stops at 100 us; the fit stays
   determined from about 45 cycles of the tail.
+- The IDAC reference is 40 unit fingers fed 4 uA, but only its 10 original fingers sit in the
+  array's centre. The other 30 are copies of the unit finger beside the array, because the
+  drawn 40-finger centre moved every finger's mismatch draw and the array's DNL then read
+  0.519 LSB. The mirror folds twice, through an NMOS and a PMOS stage with cascodes, so it
+  adds 8 uA of supply rather than 3 (doc/notes/idac-reference-growth.md).
 - The feedback DAC's source copies VGN with 80 fingers (8 uA) into a low-Vt PMOS mirror of four
   sources at L 20 um, so VGP carries 14.5 pF charged by 8 uA rather than a small line charged by
   1 uA (doc/notes/fbdac-source-mismatch.md).
@@ -233,34 +244,24 @@ change has its note in `doc/notes/`.
 
 ## Cost
 
-The CI run of f103617 (clean clone, empty HOME, 8 cores, nothing else running) took 147.5
-CPU-minutes and 29.1 minutes and ended in SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the
-macro, with only the two feedback DAC sample rows of `signoff/pending` failing; the channel ran at
-1.18, 1.28 and 1.25 CPU-s a cycle. The CI run of 6f7bdc5 before it, the same but for the clock
-edges after 100 us (`doc/notes/clock-edge-breakpoints.md`), took 135.2 CPU-minutes and 29.7
-minutes, and the CI run of ff12bb7 166.6 and 29.8. The macro's benches now simulate the array with
-its parallel fingers merged (20 devices in place of 265, `doc/notes/extracted-array-cost.md`),
-which took the wake bench at tt from 160 to 87 CPU-s run alone, and the count bench stops 3 us
-after DONE. Timings on this machine move with the hour: the same count deck took 208 CPU-s at one
-hour and 330 at another, alone both times, so the CI figures compare only roughly. Run under CI's
-eight parallel jobs, each simulation takes about twice its time alone. The wall time is set by
-the nine calib runs, started first, and the three channel runs after them, and the planted faults
-run after all benches (about 4 minutes, most of it the count bench at tt). The budgets, 75
-CPU-minutes and 30 minutes, and the aim of 110 CPU-minutes and 25 minutes, are missed and stand in
-`signoff/pending`.
+CI's cost is judged as a ratio to the CI of a5cd2e1 on the same machine, because one commit's CI
+has taken 166 CPU-minutes on one 8-core machine and 290 on another. On this machine (8 cores,
+clean clone, empty HOME, nothing else running) the CI of a5cd2e1 took 71.5 CPU-minutes and 15.6
+minutes and ended in SIGNOFF OPEN, with only the feedback DAC's two sample rows failing. The CI of
+7cf545c, which adds the reference mirror, took 89.2 CPU-minutes and 19.2 minutes two hours later
+and ended in SIGNOFF PASS, 1.25 and 1.23 times. The same calib deck (tt, 10 kOhm) of both commits,
+run side by side, took 216 and 225 CPU-s, 109232 and 110177 iterations, so the mirror's 18 devices
+cost about 4 % a run and most of the difference is the machine, whose speed moves with the hour.
+The channel ran at 0.74, 0.78 and 0.70 CPU-s a cycle at tt, ss_cold and ff_hot under CI's eight
+parallel jobs, against the 0.3 of its budget, which stands in `signoff/pending`. The wall time is
+set by the nine calib runs, started first, and the three channel runs after them, and the planted
+faults run after all benches.
 
-The CI run of 7652246 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores
-with nothing else running) took 192.5 CPU-minutes and 34.5 minutes of wall time and ended in
-SIGNOFF PASS: the macro's benches 28.5 minutes and its three planted faults, run after them, 4.7.
-On the same machine, the same day and the same way, the CI of 24a46d0, the channel as first
-signed off, took 290.4 CPU-minutes and 47.9 minutes (benches 40.1, faults 5.9), against the 166
-CPU-minutes and 29.6 minutes that it took on the machine of its own run. So this machine runs the
-same work about 1.7 times slower, and on it the cuts saved 34 % of the CPU time and 28 % of the
-wall time. The budgets are 75 CPU-minutes and 30 minutes, and the aim for these cuts was 110
-CPU-minutes and 25 minutes; on this machine both are missed, and 192.5 CPU-minutes would need at
-least 96 of the 120 minutes that CI allows on 2 cores. The budgets stand in `signoff/pending`.
+Earlier figures from another 8-core machine, about 1.75 times slower: the CI of f103617 took 147.5
+CPU-minutes and 29.1 minutes, and the CI of 7652246 took 192.5 and 34.5, against 290.4 and 47.9
+for the CI of 24a46d0 on the same day.
 
-Summed run times of the runs (each run's wall time from its deck to its log, with about one
+Summed run times on that other machine (each run's wall time from its deck to its log, with about one
 run a core, so close to its CPU time). The f103617 column also has the merged fingers, the count
 bench's early stop and the clock mended after 100 us:
 

@@ -2,7 +2,7 @@
 
 Each block's shortest bench, run once at the corners that cross the specification's ranges, on the schematics with the IDAC unit array extracted from its layout (capacitance only), as in CI. These runs are outside CI. The lines under each bench are what `signoff sim` printed for it, and the last section holds its verdict on every row that the benches feed, with signoff's own table of those rows.
 
-Made by `make crossings` (`python3 -m colmox.records crossings`) on commit dbec541, as one `signoff sim` of all six benches at the five crossings.
+Made by `make crossings` (`python3 -m colmox.records crossings`) on commit 6d78723, as one `signoff sim` of all six benches at the five crossings.
 
 | corner | process | supply | temperature | R and C |
 |---|---|---|---|---|
@@ -15,11 +15,11 @@ Made by `make crossings` (`python3 -m colmox.records crossings`) on commit dbec5
 ## idac: IDAC array, steering cells and decoder
 
 ```
-idac x_ss_cold mismatch: dnl_lsb=0.16465..0.46488(sigma 0.0782), inl_lsb=0.23506..0.5423(sigma 0.0988), lsb_na=98.106..101.14(sigma 0.91), zero_na=0.0171
-idac x_ff_hot_low mismatch: dnl_lsb=0.13146..0.38129(sigma 0.0648), inl_lsb=0.18995..0.4646(sigma 0.0819), lsb_na=98.484..101.04(sigma 0.763), zero_na=0.070841
-idac x_ff_cold_high mismatch: dnl_lsb=0.17025..0.48865(sigma 0.0827), inl_lsb=0.24956..0.57342(sigma 0.105), lsb_na=98.13..101.36(sigma 0.964), zero_na=0.0171
-idac x_ss_low_rc mismatch: dnl_lsb=0.16465..0.46488(sigma 0.0782), inl_lsb=0.23506..0.5423(sigma 0.0988), lsb_na=98.106..101.14(sigma 0.91), zero_na=0.0171
-idac x_ff_high_rc mismatch: dnl_lsb=0.13128..0.38131(sigma 0.0651), inl_lsb=0.18951..0.46519(sigma 0.0815), lsb_na=98.51..101.07(sigma 0.764), zero_na=0.070841
+idac x_ss_cold mismatch: dnl_lsb=0.21384..0.38203(sigma 0.0568), inl_lsb=0.26117..0.67797(sigma 0.12), lsb_na=99.003..100.41(sigma 0.38), zero_na=0.0171
+idac x_ff_hot_low mismatch: dnl_lsb=0.17534..0.31607(sigma 0.0462), inl_lsb=0.21071..0.56325(sigma 0.1), lsb_na=99.313..100.43(sigma 0.31), zero_na=0.070841
+idac x_ff_cold_high mismatch: dnl_lsb=0.21768..0.3993(sigma 0.0606), inl_lsb=0.25885..0.7224(sigma 0.13), lsb_na=99.278..100.75(sigma 0.404), zero_na=0.0171
+idac x_ss_low_rc mismatch: dnl_lsb=0.20942..0.37755(sigma 0.0575), inl_lsb=0.2581..0.68428(sigma 0.123), lsb_na=99.007..100.42(sigma 0.381), zero_na=0.0171
+idac x_ff_high_rc mismatch: dnl_lsb=0.17272..0.31564(sigma 0.0463), inl_lsb=0.21019..0.56256(sigma 0.101), lsb_na=99.432..100.55(sigma 0.31), zero_na=0.070841
 ```
 
 ## ota: integrator amplifier
@@ -50,31 +50,31 @@ vbuf x_ff_high_rc rbase=320000.0: vtop31=1.4006, droop_uv=50.588, iq_ua=11.697, 
 ## pdown: bias clamps in power-down
 
 ```
-pdown x_ss_cold: i_vdda=-1.7246e-09, ipd_ua=0.0017246
-pdown x_ff_hot_low: i_vdda=-6.9102e-09, ipd_ua=0.0069102
-pdown x_ff_cold_high: i_vdda=-7.6818e-10, ipd_ua=0.00076818
-pdown x_ss_low_rc: i_vdda=-1.7204e-09, ipd_ua=0.0017204
-pdown x_ff_high_rc: i_vdda=-9.7392e-09, ipd_ua=0.0097392
+pdown x_ss_cold: i_vdda=-1.728e-09, ipd_ua=0.001728
+pdown x_ff_hot_low: i_vdda=-7.179e-09, ipd_ua=0.007179
+pdown x_ff_cold_high: i_vdda=-7.8361e-10, ipd_ua=0.00078361
+pdown x_ss_low_rc: i_vdda=-1.7222e-09, ipd_ua=0.0017223
+pdown x_ff_high_rc: i_vdda=-1.0016e-08, ipd_ua=0.010016
 ```
 
 ## wake: bias start-up and the converting channel
 
 ```
-wake x_ss_cold: wakeup_us=11.999, settled_us=10.999, release_us=11.502, top_below_mv=11.903
-wake x_ff_hot_low: wakeup_us=11.999, settled_us=10.999, release_us=11.501, top_below_mv=9.9556
-wake x_ff_cold_high: wakeup_us=11.999, settled_us=8.999, release_us=11.501, top_below_mv=8.1828
-wake x_ss_low_rc: wakeup_us=11.999, settled_us=10.999, release_us=11.502, top_below_mv=12.371
-wake x_ff_high_rc: wakeup_us=11.999, settled_us=10.999, release_us=11.501, top_below_mv=10.497
+wake x_ss_cold: wakeup_us=11.999, settled_us=7.999, release_us=11.502, top_below_mv=17.616
+wake x_ff_hot_low: wakeup_us=11.999, settled_us=10.999, release_us=11.501, top_below_mv=9.9523
+wake x_ff_cold_high: wakeup_us=11.999, settled_us=6.999, release_us=11.501, top_below_mv=8.1829
+wake x_ss_low_rc: wakeup_us=11.999, settled_us=7.999, release_us=11.502, top_below_mv=16.936
+wake x_ff_high_rc: wakeup_us=11.999, settled_us=10.999, release_us=11.501, top_below_mv=10.503
 ```
 
 ## count: feedback DAC, comparator, clocks and retiming
 
 ```
-count x_ss_cold: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.62, seq_ones=191, ones=191, xp_move_mv=6.6487, xn_move_mv=5.0341, source_ua=1.9979, sink_ua=1.9975
-count x_ff_hot_low: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.62, seq_ones=192, ones=192, xp_move_mv=7.1726, xn_move_mv=5.0513, source_ua=2.0003, sink_ua=1.9994
-count x_ff_cold_high: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.98, seq_ones=192, ones=192, xp_move_mv=5.5804, xn_move_mv=7.835, source_ua=2.0023, sink_ua=2
-count x_ss_low_rc: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.62, seq_ones=192, ones=192, xp_move_mv=6.8083, xn_move_mv=5.115, source_ua=1.9978, sink_ua=1.9975
-count x_ff_high_rc: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.98, seq_ones=191, ones=191, xp_move_mv=6.1671, xn_move_mv=7.7576, source_ua=2.0017, sink_ua=2
+count x_ss_cold: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.62, seq_ones=191, ones=191, xp_move_mv=6.635, xn_move_mv=5.2048, source_ua=1.9962, sink_ua=1.9955
+count x_ff_hot_low: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.62, seq_ones=192, ones=192, xp_move_mv=7.1594, xn_move_mv=5.0561, source_ua=1.9994, sink_ua=1.9986
+count x_ff_cold_high: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.98, seq_ones=192, ones=192, xp_move_mv=5.582, xn_move_mv=7.8346, source_ua=2.0033, sink_ua=2.001
+count x_ss_low_rc: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.62, seq_ones=191, ones=191, xp_move_mv=6.7201, xn_move_mv=5.2726, source_ua=1.9963, sink_ua=1.9956
+count x_ff_high_rc: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=0..1.98, seq_ones=191, ones=191, xp_move_mv=6.1647, xn_move_mv=7.7592, source_ua=2.0028, sink_ua=2.0011
 ```
 
 ## Rows
@@ -84,30 +84,30 @@ count x_ff_high_rc: t_src=1.3502e-05, fb_start=1.35e-05, t_done=0.000269, level=
 ```
 row count_tt, met on the schematic: 191 counts (at least 191, at most 193) at x_ss_cold; 5 values from 191 to 192
 row count, met on the schematic: 191 counts (at least 190, at most 194) at x_ss_cold; 5 values from 191 to 192
-row idac_dnl, met on the schematic: 0.488654 LSB (at most 0.5) at x_ff_cold_high sample 12; 100 values from 0.13128 to 0.48865
-row idac_inl, met on the schematic: 0.573422 LSB (at most 1) at x_ff_cold_high sample 15; 100 values from 0.18951 to 0.57342
+row idac_dnl, met on the schematic: 0.399301 LSB (at most 0.5) at x_ff_cold_high sample 8; 100 values from 0.17272 to 0.3993
+row idac_inl, met on the schematic: 0.7224 LSB (at most 1) at x_ff_cold_high sample 16; 100 values from 0.21019 to 0.7224
 row ota_gain, met on the schematic: 81.0803 dB (at least 60) at x_ff_hot_low; 5 values from 81.08 to 83.282
 row ota_pm, met on the schematic: 120.273 deg (at least 55) at x_ss_cold; 5 values from 120.27 to 142.54
 row vbuf_pm, met on the schematic: 61.624 deg (at least 45) at x_ss_low_rc rbase=320000.0; 10 values from 61.624 to 84.136
 row wakeup, met on the schematic: 11.999 us (at most 20) at x_ss_cold; 5 values from 11.999 to 11.999
-row pd_current, met on the schematic: 0.00973919 uA (at most 1) at x_ff_high_rc; 5 values from 0.00076818 to 0.0097392
+row pd_current, met on the schematic: 0.0100161 uA (at most 1) at x_ff_high_rc; 5 values from 0.00078361 to 0.010016
 row reset_release, met on the schematic: 11.5016 us (at most 12) at x_ss_cold; 5 values from 11.501 to 11.502
 row wakeup_margin, met on the schematic: 11.999 us (at most 15) at x_ss_cold; 5 values from 11.999 to 11.999
-row wake_top_below, met on the schematic: 12.3709 mV (at most 20) at x_ss_low_rc; 5 values from 8.1828 to 12.371
-Not a sign-off. Schematic of colmox_bias, colmox_idac_decode, colmox_idac_switch, colmox_ota, colmox_intcap and 8 more; runs in build/crossings/all/spec
+row wake_top_below, met on the schematic: 17.6165 mV (at most 20) at x_ss_cold; 5 values from 8.1829 to 17.616
+Not a sign-off. Schematic of colmox_ref_mirror, colmox_bias, colmox_idac_decode, colmox_idac_switch, colmox_ota and 9 more; runs in build/crossings/all/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | transistors, schematic with the IDAC array extracted once it is drawn: ones in 256 cycles at 1 MHz, IDAC off, 1.000 uA from a bench current source | at least 191, at most 193 | 191 | counts | x_ss_cold | 191 | 192 | met on the schematic |
 | transistors, schematic with the IDAC array extracted once it is drawn: ones in 256 cycles at 1 MHz, IDAC off, 1.000 uA from a bench current source | at least 190, at most 194 | 191 | counts | x_ss_cold | 191 | 192 | met on the schematic |
-| extracted IDAC array, before calibration, 20 fixed-seed mismatch samples: largest \|DNL\| over the 256 codes | at most 0.5 | 0.48865 | LSB | x_ff_cold_high sample 12 | 0.13128 | 0.48865 | met on the schematic |
-| extracted IDAC array, before calibration, 20 fixed-seed mismatch samples: largest \|INL\| against the endpoint line | at most 1 | 0.57342 | LSB | x_ff_cold_high sample 15 | 0.18951 | 0.57342 | met on the schematic |
+| extracted IDAC array, before calibration, 20 fixed-seed mismatch samples: largest \|DNL\| over the 256 codes | at most 0.5 | 0.3993 | LSB | x_ff_cold_high sample 8 | 0.17272 | 0.3993 | met on the schematic |
+| extracted IDAC array, before calibration, 20 fixed-seed mismatch samples: largest \|INL\| against the endpoint line | at most 1 | 0.7224 | LSB | x_ff_cold_high sample 16 | 0.21019 | 0.7224 | met on the schematic |
 | schematic with estimated wire loads: integrator amplifier DC gain, loaded by its capacitor, the 10 kOhm sensor and the comparator | at least 60 | 81.08 | dB | x_ff_hot_low | 81.08 | 83.282 | met on the schematic |
 | schematic with estimated wire loads: integrator loop phase margin, loaded by its capacitor, the 10 kOhm sensor and the comparator | at least 55 | 120.27 | deg | x_ss_cold | 120.27 | 142.54 | met on the schematic |
 | schematic with estimated wire loads: VDAC buffer loop phase margin with the sensor model as its load | at least 45 | 61.624 | deg | x_ss_low_rc rbase=320000.0 | 61.624 | 84.136 | met on the schematic |
 | transistors, schematic with the IDAC array extracted once it is drawn: power-down release to the first valid comparator decision; this is also the start-up of every bias, since none is self-biased | at most 20 | 11.999 | us | x_ss_cold | 11.999 | 11.999 | met on the schematic |
-| transistors, schematic with the IDAC array extracted once it is drawn: analog supply current in power-down, from a transient | at most 1 | 0.0097392 | uA | x_ff_high_rc | 0.00076818 | 0.0097392 | met on the schematic |
+| transistors, schematic with the IDAC array extracted once it is drawn: analog supply current in power-down, from a transient | at most 1 | 0.010016 | uA | x_ff_high_rc | 0.00078361 | 0.010016 | met on the schematic |
 | transistors, schematic: PD falling to the opening of the integrator's reset, START raised as PD falls; the 7-cycle hold opens it 10.5 to 11.5 us after PD | at most 12 | 11.502 | us | x_ss_cold | 11.501 | 11.502 | met on the schematic |
 | transistors, schematic: PD falling to the first valid decision, as the wakeup row, with 5 us of margin to its limit (target 12 us) | at most 15 | 11.999 | us | x_ss_cold | 11.999 | 11.999 | met on the schematic |
-| transistors, schematic: how far SNS_TOP goes below its settled level at any point after PD falls, ripple included (10 kOhm, VDAC code 12) | at most 20 | 12.371 | mV | x_ss_low_rc | 8.1828 | 12.371 | met on the schematic |
+| transistors, schematic: how far SNS_TOP goes below its settled level at any point after PD falls, ripple included (10 kOhm, VDAC code 12) | at most 20 | 17.616 | mV | x_ss_cold | 8.1829 | 17.616 | met on the schematic |

@@ -3,8 +3,10 @@
 The array holds every current source of the IDAC, each made of one finger of
 `sky130_fd_pr__nfet_01v8`, 0.62 um wide and 9.92 um long. A finger carries 100 nA when its gate
 sits on VGN and its drain near VGN's own level, which is where the steering cells' cascodes hold
-it. The reference takes IBIAS = 1 uA through 10 diode-connected fingers, so the ratio sets the unit
-and no absolute current matters here.
+it. The reference is 10 diode-connected fingers, so the ratio sets the unit and no absolute current
+matters here. The array's own bench feeds them 1 uA. In the macro they share VGN with 30 more
+copies of the unit finger beside the array, and all 40 take 4 uA from `colmox_ref_mirror`
+(a 1:4 mirror of IBIAS), so that the reference's spread halves (`doc/notes/idac-reference-growth.md`).
 
 | device | fingers | current at tt | drain |
 |---|---|---|---|

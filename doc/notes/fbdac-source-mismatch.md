@@ -139,3 +139,9 @@ the 0.8 % row once the width is trimmed at tt. Over the 20 samples the source sp
 against 1.08 %, with every draw moved by the added device (the sink, unchanged, read 1.13 % on the
 new draws against 0.99 %), so the gain is small against the reference's 0.81 %. The schematic was
 left as it is; the wake-up with the larger VGP was not run.
+
+## The reference grown
+
+Both rows were met once VGN was set by 40 unit fingers in place of 10, fed 4 uA by a 1:4 mirror of
+IBIAS (note "Feedback DAC over mismatch: the IDAC reference grown to 40 fingers"). The chains
+above are unchanged.
