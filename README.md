@@ -55,7 +55,7 @@ model on parameters from block simulations at the same corner in the same run. T
 | sequencer flow: route violations, worst setup / hold slack (slow and fast, 5 % derate, 1000 ns) | 0; at least 0 ns | 0; 297.5 / 0.209 ns | | | OpenROAD flow, sky130hd |
 | input-referred noise, 4096 cycles at 100 kOhm (stretch, estimate from .noise) | below 0.5 nA | 0.367 nA | 0.384 nA | 0.361 nA | transistors, .noise |
 | resistance error, 10 k to 320 kOhm, 0.1 to 10 % change (stretch) | within 0.1 % | 0.114 % | 0.129 % | 0.133 % | model |
-| CI cost on 8 cores, against the CI of a5cd2e1 on the same machine; the channel bench's CPU-s a clock cycle | as a5cd2e1's CI after this addition, 1.75 times CPU and 1.45 times wall with the later work in; 0.3 CPU-s a cycle | 81.2 CPU-minutes and 16.5 minutes (CI of 05e7cfe), 1.05 and 1.02 times a5cd2e1's 77.4 and 16.1 run straight after; 0.74 CPU-s a cycle | 0.78 CPU-s a cycle | 0.70 CPU-s a cycle | `.ci/run` and the channel bench; the cycle figure missed, in `signoff/pending` |
+| CI cost on 8 cores, against the CI of a5cd2e1 on the same machine; the channel bench's CPU-s a clock cycle | as a5cd2e1's CI after this addition, 1.75 times CPU and 1.45 times wall with the later work in; 0.3 CPU-s a cycle | 81.2 CPU-minutes and 16.5 minutes (CI of 05e7cfe), 1.05 and 1.02 times a5cd2e1's 77.4 and 16.1 run straight after; 0.74 CPU-s a cycle (CI run of 7cf545c) | 0.78 CPU-s a cycle | 0.70 CPU-s a cycle | `.ci/run` and the channel bench; the cycle figure missed, in `signoff/pending` |
 
 Rows of the project's own hold too: the feedback DAC's source and sink currents within 0.3 % of
 2 uA at tt and 0.8 % at every corner (2.0008 and 1.9997 uA at tt, 1.9953 uA at ss_cold at the
@@ -254,8 +254,8 @@ CPU time and 1.02 times its wall time. Runs two hours apart differ more than tha
 machine's speed moves with the hour: a5cd2e1 took 71.5 and 15.6 at 20:54 UTC, and 7cf545c 89.2 and
 19.2 at 22:32. The same calib deck (tt, 10 kOhm) of a5cd2e1 and 7cf545c, run side by side, took 216
 and 225 CPU-s (109232 and 110177 iterations), so the mirror's 18 devices cost about 4 % a run.
-The channel ran at 0.74, 0.78 and 0.70 CPU-s a cycle at tt, ss_cold and ff_hot under CI's eight
-parallel jobs, against the 0.3 of its budget, which stands in `signoff/pending`. The wall time is
+In the CI run of 7cf545c the channel ran at 0.74, 0.78 and 0.70 CPU-s a cycle at tt, ss_cold and
+ff_hot under CI's eight parallel jobs, against the 0.3 of its budget, which stands in `signoff/pending`. The wall time is
 set by the nine calib runs, started first, and the three channel runs after them, and the planted
 faults run after all benches.
 
