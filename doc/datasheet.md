@@ -217,13 +217,10 @@ dummies.
 
 - Every figure is simulated; nothing has been measured.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so every noise
-  figure is an estimate from .noise of the static channel, weighted by a conversion's boxcar. The
-  stretch row for noise is missed at tt and ss_cold.
+  figure is an estimate from .noise of the static channel, weighted by a conversion's boxcar.
 - The model's resistance error misses the 0.1 % stretch row at 320 kOhm, where the count's
   quantisation and the noise estimate are of that size.
 - Only the IDAC unit array is drawn. The integrator's reset switch switches its own body, which
   needs an isolated p-well once drawn, and its junctions are not in the schematic.
-- Outside the three corners, at ff with 85 C and 1.62 V and at ff with 85 C, 1.98 V and high R and
-  C, the wake-up reads 168 and 176 us, because SNS_TOP's cycle means follow the feedback pattern
-  over more than two decisions by up to 0.16 mV (the crossings record, made on commit 54aacc3).
-  Every other row holds there.
+- At the five crossings of the specification's ranges every block's shortest bench holds its rows,
+  and the wake-up reads 11.999 us at all five (the crossings record, made on commit 6d78723).
